@@ -1,0 +1,85 @@
+lobtdc whole-circuit conversion from a cold supply ramp
+
+.include $ROOT/spice/lobtdc_frontend.spice
+
+.param tntc=20
+.param rntc={100k*exp(4250*(1/(tntc+273.15)-1/298.15))}
+.param tcycle=31.25n
+
+* supply ramps at 10 mV/us; EN rises 10 us after the supply has settled
+.param tramp={vdd/10k}
+.param ten={tramp+10u}
+
+* supplies through 0.5 Ohm with 1 nF of decoupling each
+vdda_src vdda_s 0 pwl(0 0 {tramp} {vdd})
+rdda vdda_s vdda 0.5
+cdda vdda 0 1n
+vdd_src vdd_s 0 pwl(0 0 {tramp} {vdd})
+rdd vdd_s vdd 0.5
+cdd vdd 0 1n
+
+* front end and its external parts
+xfe vdda 0 sense ntc ref pre_b pd_ntc pd_ref trig lobtdc_frontend
+rntc sense ntc {rntc}
+rref sense ref 100k
+csense sense 0 5p
+cntc ntc 0 5p
+cref ref 0 5p
+
+* clock and enable through 50 Ohm with 1 ns edges into kit buffers
+vclk clk_s 0 pulse(0 {vdd} {tcycle/2} 1n 1n {tcycle/2-1n} {tcycle})
+rclk clk_s clk_i 50
+xbuf_clk clk_i 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+ren en_s en_i 50
+xbuf_en en_i 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
+
+* logic in Verilator through d_cosim
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model logic d_cosim simulation="$ROOT/build/cosim/lobtdc_cosim.so"
+abridge_in [clk en trig_o] [clk_d en_d trig_d] to_digital
+alogic [clk_d en_d trig_d] [pre_b_d pd_ntc_d pd_ref_d valid_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d] logic
+abridge_out [pre_b_d pd_ntc_d pd_ref_d valid_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d]
++ [pre_l pd_ntc_l pd_ref_l valid code0 code1 code2 code3 code4 code5 code6 code7] to_analog
+
+* output buffers of the logic drive the switches
+xbuf_pre pre_l 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
+xbuf_pd_ntc pd_ntc_l 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_4
+xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
+
+.save v(sense) v(valid) v(vdda) i(vdda_src) v(en) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+
+.csparam vsupply={vdd}
+.csparam tenable={ten}
+.csparam tthermistor={tntc}
+
+.control
+let half = vsupply / 2
+let tlimit = tenable + 200u
+
+* run until VALID rises
+stop when v(valid) > $&half
+tran 10n $&tlimit 0 20n
+
+meas tran t_en when v(en)=$&half rise=1
+meas tran t_val when v(valid)=$&half rise=1
+meas tran charge integ i(vdda_src) from=$&t_en to=$&t_val
+
+* read CODE as two's complement
+let last = length(v(code0)) - 1
+let code = (v(code0)[last] > half) + 2 * (v(code1)[last] > half) + 4 * (v(code2)[last] > half)
+let code = code + 8 * (v(code3)[last] > half) + 16 * (v(code4)[last] > half) + 32 * (v(code5)[last] > half)
+let code = code + 64 * (v(code6)[last] > half) - 128 * (v(code7)[last] > half)
+
+let expected = floor(2 * tthermistor - 60 + 0.5)
+let code_error_lsb = abs(code - expected)
+let t_valid_us = (t_val - t_en) * 1e6
+let energy_nj = -charge * vsupply * 1e9
+echo "code = $&code"
+echo "code_error_lsb = $&code_error_lsb"
+echo "t_valid_us = $&t_valid_us"
+echo "energy_nj = $&energy_nj"
+.endc
+.end

@@ -1,0 +1,86 @@
+lobtdc ratio of discharge times against the resistance ratio
+
+.include $ROOT/spice/lobtdc_frontend.spice
+
+.param tntc=20
+.param rref=100k
+.param rntc={100k*exp(4250*(1/(tntc+273.15)-1/298.15))}
+.param tcycle=31.25n
+.param tedge=1n
+
+* sequence times: EN-low state until tidle
+.param tidle=1u
+.param tpre1={tidle+tcycle}
+.param tref={tpre1+512*tcycle+tcycle}
+.param trefend=100u
+.param tpre2={trefend+tcycle}
+.param tntcon={tpre2+128*tcycle+tcycle}
+
+* supplies
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+
+* front end and its external parts
+xfe vdda 0 sense ntc ref pre_b pd_ntc pd_ref trig lobtdc_frontend
+rntc sense ntc {rntc}
+rref sense ref {rref}
+csense sense 0 5p
+cntc ntc 0 5p
+cref ref 0 5p
+
+* switch drivers: step sources through 50 Ohm into kit buffers
+vpd_ref_step pd_ref_s 0 pwl(0 {vdd} {tidle} {vdd} {tidle+tedge} 0 {tref} 0 {tref+tedge} {vdd} {trefend} {vdd} {trefend+tedge} 0)
+vpre_step pre_s 0 pwl(0 {vdd} {tpre1} {vdd} {tpre1+tedge} 0 {tref-tcycle} 0 {tref-tcycle+tedge} {vdd} {tpre2} {vdd} {tpre2+tedge} 0 {tntcon-tcycle} 0 {tntcon-tcycle+tedge} {vdd})
+vpd_ntc_step pd_ntc_s 0 pwl(0 0 {tntcon} 0 {tntcon+tedge} {vdd})
+rpd_ref_s pd_ref_s pd_ref_i 50
+rpre_s pre_s pre_i 50
+rpd_ntc_s pd_ntc_s pd_ntc_i 50
+xbuf_pd_ref pd_ref_i 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
+xbuf_pre pre_i 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
+xbuf_pd_ntc pd_ntc_i 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_4
+
+* trigger load: the logic's input buffer
+xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
+
+.save v(sense) v(trig_o) v(pd_ref_i) v(pd_ntc_i)
+
+* values the control block needs
+.csparam vsupply={vdd}
+.csparam tref_start={tref}
+.csparam cycle={tcycle}
+.csparam rthermistor={rntc}
+.csparam rreference={rref}
+
+.control
+let half = vsupply / 2
+
+* find the end of the reference discharge
+let tstop1 = tref_start + 80u
+tran 5n $&tstop1 0 20n
+meas tran tcross1 when v(trig_o)=$&half rise=1
+let tend = tcross1 + 3 * cycle
+set nv_tend = "$&tend"
+alterparam trefend=$nv_tend
+reset
+
+* whole sequence, with the reference switch released as the logic would
+let tstop2 = tend + 4.2u + 2.2 * rthermistor * 340p
+tran 5n $&tstop2 0 20n
+meas tran tref_on when v(pd_ref_i)=$&half rise=1
+meas tran tref_cross when v(trig_o)=$&half rise=1
+meas tran tntc_on when v(pd_ntc_i)=$&half rise=1
+meas tran tntc_cross when v(trig_o)=$&half rise=1 td=$&tntc_on
+let t_ref = tref_cross - tref_on
+let t_ntc = tntc_cross - tntc_on
+let ratio_t = t_ntc / t_ref
+let ratio_r = rthermistor / rreference
+let error_signed = 100 * (ratio_t / ratio_r - 1)
+let ratio_error_pct = abs(error_signed)
+let t_ref_us = t_ref * 1e6
+let t_ntc_us = t_ntc * 1e6
+echo "t_ref_us = $&t_ref_us"
+echo "t_ntc_us = $&t_ntc_us"
+echo "ratio_error_signed_pct = $&error_signed"
+echo "ratio_error_pct = $&ratio_error_pct"
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification, the kit's device and Liberty data, and the locked rows. A second review of the plan added the cases S1 to S4. Each case below was shown by a worked example. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The supply filter's lag moves the trip level with the input slope. With a 5 kOhm filter and a 1 us time constant, VL is 2.4 mV higher in the 64 C discharge than in the reference discharge at ff_hot, -0.35 % of ratio.
+     - serious
+     - Filter time constant at most 50 ns. The trip levels at the two slopes must agree within 0.2 mV.
+     - ``schmitt`` bench (trip_diff_mv) at each corner, ``ratio`` row at thermistor 64 C.
+   * - R2
+     - A 2 uA crowbar limit leaves about 0.4 uA to switch the trigger output at ss_cold, so the crossing takes 10 to 25 ns against a 5 ns budget.
+     - serious
+     - At least 1.5 uA available at the ss_cold crossing into one minimum kit input, crowbar peak up to 10 uA at ff_hot.
+     - ``schmitt`` bench (delay_ns, crowbar_peak_ua) at ss_cold, ``ratio`` row at ss_cold, 1.4 V, thermistor 64 C.
+   * - R3
+     - The idle NTC pin charges only through the thermistor. At -6 C it is 22 % short after a 128-cycle precharge and pulls charge off SENSE early in the reference discharge, +0.63 % of ratio.
+     - serious
+     - 512 precharge cycles before the reference discharge, at most 5 pF outside the IP on each pin, 5 pF on each pin in every bench.
+     - ``ratio`` row at thermistor -6 C at every corner and supply, started from the EN-low state.
+   * - R4
+     - A pull-down wide enough for 20 Ohm at ss_cold leaks 3.8 to 8.8 nA at ff_hot, against a 1 nA budget. A longer channel does not help.
+     - serious
+     - Leakage limit stated where it acts (VDS 0.5 to 0.9 V), the width chosen at the optimum of the two ratio terms, the precharge PMOS with L above minimum.
+     - ``pulldown`` and ``precharge`` benches at each corner, ``ratio`` row at thermistor -6 C at ff_hot.
+   * - R5
+     - A reference count stored while EN stays high no longer cancels the threshold when the supply moves (4.7 LSB for 1.95 V against 1.4 V).
+     - serious
+     - One reading per rising edge of EN, each with its own reference discharge.
+     - ``conv`` bench, ``test_readings`` (two readings with EN toggled).
+   * - R6
+     - At power-up with EN high nothing resets the flops, and Verilator's zeros hide it.
+     - serious
+     - EN low clears every flop asynchronously, EN stays low until VDDA has settled.
+     - ``test_reset`` in Icarus with every flop at X, ``conv`` bench from a cold ramp.
+   * - R7
+     - A model that takes C from the MIM array alone is 0.69 to 0.88 % faster than the transistors.
+     - serious
+     - The model's C is the whole loaded SENSE capacitance, measured on the front end with its pin loads.
+     - The model bench, not built yet (listed in signoff/pending).
+   * - R8
+     - The idle figure left out the logic, which d_cosim runs with no supply current.
+     - minor
+     - The idle deck holds the synthesised logic as kit-cell transistors with CLK running and prints both parts.
+     - ``idle`` bench at 64 C at every corner.
+   * - R9
+     - A shorted thermistor read as 93.5 C with VALID high, the counter saturated above the table's end, CODE read 0 while EN was low.
+     - minor
+     - CODE 0x80 for fewer than 8 or saturated thermistor counts and for reference counts outside 256 to 4095, and whenever VALID is low.
+     - ``test_errors`` (thermistor counts 0, 7, 8, 65534, 65535, reference counts 255, 256, 4095, 4096).
+   * - R10
+     - Ratio shares were taken at the typical corner, and the precharge switch's leakage was missing.
+     - minor
+     - Signed shares at the worst corner for each source, for both ends of the thermistor range.
+     - ``ratio`` row at all 27 combinations of corner, supply and thermistor temperature.
+   * - S1
+     - EN may rise while VDDA is still ramping. At 10 mV/us the reference discharge sees a rising threshold, the ratio reads 17 % high and the code 6 LSB low with VALID high.
+     - serious
+     - EN must stay low until VDDA has settled (see the Ports table), and the supply must stay within 2 mV during a reading.
+     - ``conv`` bench, which ramps the supply at 10 mV/us and raises EN 10 us after it has settled.
+   * - S2
+     - A transfer error judged after an offset fitted at each corner hides a constant table shift that the product cannot remove.
+     - serious
+     - The transfer error is computed from the raw CODE, with the wake-up reference discharge as the only calibration. An offset-fitted figure is printed for information only.
+     - The model bench, not built yet (listed in signoff/pending with this rule).
+   * - S3
+     - The jitter estimate linearises the trigger about a fresh DC solution, which may be the tripped state.
+     - serious
+     - The untripped state is set with .nodeset, the input approaches VL from above, and the bench fails unless the solved state has OUT low.
+     - ``jitter`` bench at each corner.
+   * - S4
+     - Nothing reports the logic's energy per conversion from the routed design.
+     - minor
+     - The flow bench also reports the logic's energy per conversion from the routed netlist with its parasitics and the activity of one 20 C conversion.
+     - The flow bench, not built yet (listed in signoff/pending with this rule).

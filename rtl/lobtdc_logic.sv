@@ -1,0 +1,92 @@
+// lobtdc conversion logic
+
+module lobtdc_logic (
+  input  logic       CLK,
+  input  logic       EN,
+  input  logic       TRIG,
+  output logic       PRE_B,
+  output logic       PD_NTC,
+  output logic       PD_REF,
+  output logic [7:0] CODE,
+  output logic       VALID
+);
+
+  // Quotient fraction bits; tools/table.tcl must be run with the same value
+  localparam int FRACTION_BITS = 14;
+  localparam int QUOTIENT_BITS = FRACTION_BITS + 8;
+
+  logic                     en_sync;
+  logic                     trig_sync;
+  logic [15:0]              count;
+  logic                     saturated;
+  logic [11:0]              reference_count;
+  logic                     reference_error;
+  logic                     count_clear;
+  logic                     count_run;
+  logic                     store_reference;
+  logic                     divide_start;
+  logic                     divider_busy;
+  logic [QUOTIENT_BITS-1:0] quotient;
+  logic [7:0]               table_index;
+  logic [QUOTIENT_BITS-1:0] threshold;
+
+  lobtdc_sync sync (
+    .CLK,
+    .EN,
+    .TRIG,
+    .en_sync,
+    .trig_sync
+  );
+
+  lobtdc_sequencer #(.FRACTION_BITS(FRACTION_BITS)) sequencer (
+    .CLK,
+    .EN,
+    .en_sync,
+    .trig_sync,
+    .count,
+    .saturated,
+    .reference_error,
+    .divider_busy,
+    .quotient,
+    .threshold,
+    .PRE_B,
+    .PD_NTC,
+    .PD_REF,
+    .CODE,
+    .VALID,
+    .count_clear,
+    .count_run,
+    .store_reference,
+    .divide_start,
+    .table_index
+  );
+
+  lobtdc_counter counter (
+    .CLK,
+    .EN,
+    .clear(count_clear),
+    .run(count_run),
+    .trig_sync,
+    .store_reference,
+    .count,
+    .saturated,
+    .reference_count,
+    .reference_error
+  );
+
+  lobtdc_divider #(.FRACTION_BITS(FRACTION_BITS)) divider (
+    .CLK,
+    .EN,
+    .start(divide_start),
+    .thermistor_count(count),
+    .reference_count,
+    .quotient,
+    .busy(divider_busy)
+  );
+
+  lobtdc_table #(.FRACTION_BITS(FRACTION_BITS)) thresholds (
+    .index(table_index),
+    .threshold
+  );
+
+endmodule

@@ -1,0 +1,173 @@
+// lobtdc logic testbench
+
+`timescale 1ns / 1ps
+
+module lobtdc_tb;
+
+  localparam real CLOCK_NS = 31.25;
+  localparam real SENSE_RISE_NS = 150.0;
+  localparam int READING_CYCLES = 140000;
+
+  logic       CLK = 1'b0;
+  logic       EN;
+  logic       TRIG = 1'b1;
+  logic       PRE_B;
+  logic       PD_NTC;
+  logic       PD_REF;
+  logic [7:0] CODE;
+  logic       VALID;
+
+  int  readings;
+  real ref_ns;
+  real ntc_ns;
+  real precharge_start = -1.0;
+  bit  started = 1'b0;
+  int  unknown_outputs = 0;
+  int  overlaps = 0;
+  int  invalid_codes = 0;
+  int  enable_low_errors = 0;
+  int  late_codes = 0;
+  int  timeouts = 0;
+  logic [7:0] last_code;
+  logic       last_valid;
+
+  lobtdc_logic dut (.*);
+
+  always #(CLOCK_NS / 2.0) CLK = ~CLK;
+
+  // Model the front end: TRIG is high while SENSE is below the trip level
+  always @(negedge PRE_B) begin
+    disable ref_discharge;
+    disable ntc_discharge;
+    #(SENSE_RISE_NS) TRIG = 1'b0;
+  end
+
+  always @(posedge PD_REF) begin : ref_discharge
+    #(ref_ns) TRIG = 1'b1;
+  end
+
+  always @(posedge PD_NTC) begin : ntc_discharge
+    #(ntc_ns) TRIG = 1'b1;
+  end
+
+  // Flag unknown outputs on any change
+  always @(PRE_B or PD_NTC or PD_REF or CODE or VALID)
+    if (started && ^{PRE_B, PD_NTC, PD_REF, CODE, VALID} === 1'bx) begin
+      unknown_outputs++;
+      $display("unknown output at %0.3f ns: PRE_B %b PD_NTC %b PD_REF %b CODE %b VALID %b",
+               $realtime, PRE_B, PD_NTC, PD_REF, CODE, VALID);
+    end
+
+  // Check the settled outputs once a cycle
+  always @(negedge CLK)
+    if (started) begin
+      if (^{PRE_B, PD_NTC, PD_REF, CODE, VALID} === 1'bx)
+        unknown_outputs++;
+      if ((!PRE_B && (PD_REF || PD_NTC)) || (PD_REF && PD_NTC))
+        overlaps++;
+      if (!VALID && CODE !== 8'h80)
+        invalid_codes++;
+      if (last_valid === 1'b1 && VALID && CODE !== last_code)
+        late_codes++;
+      if (EN === 1'b0)
+        check_enable_low("cycle");
+      last_code = CODE;
+      last_valid = VALID;
+    end
+
+  // Report each precharge length
+  always @(negedge PRE_B) precharge_start = $realtime;
+  always @(posedge PRE_B)
+    if (precharge_start >= 0.0)
+      $display("precharge_cycles = %0d", $rtoi(($realtime - precharge_start) / CLOCK_NS + 0.5));
+
+  task automatic check_enable_low(input string where);
+    if (PRE_B !== 1'b1 || PD_REF !== 1'b1 || PD_NTC !== 1'b0 || CODE !== 8'h80 || VALID !== 1'b0) begin
+      enable_low_errors++;
+      $display("enable low (%s) at %0.3f ns: PRE_B %b PD_NTC %b PD_REF %b CODE %b VALID %b",
+               where, $realtime, PRE_B, PD_NTC, PD_REF, CODE, VALID);
+    end
+  endtask
+
+  // Read one discharge time, which must be given and positive
+  task automatic read_time(input string name, output real value);
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "missing +%s", name);
+    if (!(value > 0.0))
+      $fatal(1, "+%s must be a positive time in ns", name);
+  endtask
+
+  task automatic take_reading(input int reading);
+    int edges;
+    int cycles;
+    int abort_cycles;
+    read_time($sformatf("ref_ns_%0d", reading), ref_ns);
+    read_time($sformatf("ntc_ns_%0d", reading), ntc_ns);
+
+    // Raise EN between clock edges
+    repeat (5) @(posedge CLK);
+    #7.3 EN = 1'b1;
+
+    // Drop EN part way through when asked, and check the outputs at once
+    if ($value$plusargs($sformatf("abort_cycles_%0d=%%d", reading), abort_cycles)) begin
+      repeat (abort_cycles) @(posedge CLK);
+      #5.1 EN = 1'b0;
+      #0.01 check_enable_low("abort");
+      $display("reading %0d aborted_at_cycle = %0d", reading, abort_cycles);
+      repeat (20) @(posedge CLK);
+      return;
+    end
+
+    // Count edges until the first precharge starts
+    edges = 0;
+    do begin
+      @(posedge CLK);
+      edges++;
+      #1;
+    end while (PRE_B !== 1'b0 && edges < 100);
+    $display("precharge_start_edges = %0d", edges);
+
+    // Wait for VALID a bounded number of cycles
+    cycles = 0;
+    while (VALID !== 1'b1 && cycles < READING_CYCLES) begin
+      @(posedge CLK);
+      cycles++;
+    end
+    if (VALID !== 1'b1) begin
+      timeouts++;
+      $display("timeout in reading %0d", reading);
+    end
+    #1;
+    $display("reading %0d code = %0d code_hex = %02h valid = %b ref_count = %0d ref_error = %b ntc_count = %0d quotient = %0d",
+             reading, $signed(CODE), CODE, VALID, dut.counter.reference_count,
+             dut.counter.reference_error, dut.counter.count, dut.divider.quotient);
+
+    // Hold the code, then drop EN between clock edges
+    repeat (20) @(posedge CLK);
+    #11.9 EN = 1'b0;
+    #0.01 check_enable_low("fall");
+    repeat (20) @(posedge CLK);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("readings=%d", readings))
+      readings = 1;
+
+    // Start every flop at X, then drive EN low while CLK runs
+    #2 EN = 1'b0;
+    started = 1'b1;
+    #0.01 check_enable_low("start");
+
+    for (int reading = 1; reading <= readings; reading++)
+      take_reading(reading);
+
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("overlaps = %0d", overlaps);
+    $display("invalid_codes = %0d", invalid_codes);
+    $display("late_codes = %0d", late_codes);
+    $display("enable_low_errors = %0d", enable_low_errors);
+    $display("timeouts = %0d", timeouts);
+    $finish;
+  end
+
+endmodule

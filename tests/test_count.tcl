@@ -1,0 +1,157 @@
+# Count path against known discharges
+
+source [file join [file dirname [info script]] lib.tcl]
+cd $::root
+
+set clockNs 31.25
+set capacitance 300e-12
+set referenceOhm 100e3
+
+# Thermistor resistance at a temperature in C
+proc thermistor {celsius} {
+    expr {100e3 * exp(4250.0 * (1.0 / ($celsius + 273.15) - 1.0 / 298.15))}
+}
+
+# Discharge time in ns through a resistor to the trip level
+proc discharge_ns {ohm fraction} {
+    expr {$ohm * $::capacitance * log(1.0 / $fraction) * 1e9}
+}
+
+# Code for a centred count ratio, clamped to the table range
+proc ratio_code {ratio} {
+    set celsius [expr {1.0 / (1.0 / 298.15 + log($ratio) / 4250.0) - 273.15}]
+    expr {max(-127, min(127, round(2.0 * $celsius - 60.0)))}
+}
+
+# Count expected for a time, or both neighbours when it meets an edge
+proc counts_for {ns} {
+    set cycles [expr {$ns / $::clockNs}]
+    set whole [expr {int(floor($cycles))}]
+    set fraction [expr {$cycles - $whole}]
+    if {$fraction < 0.001} { return [list [expr {$whole - 1}] $whole] }
+    if {$fraction > 0.999} { return [list $whole [expr {$whole + 1}]] }
+    return [list $whole]
+}
+
+# Read temperature and trip-level pairs
+proc read_cases {path} {
+    set handle [open $path]
+    set cases {}
+    set number 0
+    foreach line [split [read $handle] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]
+            || [lindex $line 1] <= 0 || [lindex $line 1] >= 1} {
+            close $handle
+            error "$path:$number: expected a temperature and a fraction between 0 and 1"
+        }
+        lappend cases $line
+    }
+    close $handle
+    if {![llength $cases]} { error "$path: no cases" }
+    return $cases
+}
+
+# Compile the RTL and the testbench
+proc compile_bench {work} {
+    file mkdir $work
+    set sources [lsearch -all -inline -not [lsort [glob rtl/lobtdc_*.sv]] *_cosim.sv]
+    set bench [file join $work bench.vvp]
+    exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_tb.sv 2>@1
+    return $bench
+}
+
+# Run the testbench and collect its figures
+proc run_bench {bench arguments} {
+    set output [exec vvp -n $bench {*}$arguments 2>@1]
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^reading (\d+) (.*)$} $line -> reading fields]} {
+            foreach {key equals value} $fields { dict set result $reading $key $value }
+        } elseif {[regexp {^(\w+) = (-?\d+)$} $line -> key value]} {
+            dict lappend result $key $value
+        }
+    }
+    return $result
+}
+
+puts "count: reading tests/cases/logic_count.txt"
+set cases [read_cases tests/cases/logic_count.txt]
+
+# Reject a missing or garbled case file
+set work [file join build tests count]
+file mkdir $work
+set garbled [file join $work garbled.txt]
+set handle [open $garbled w]
+puts $handle "20 0.35\ntwenty 0.35"
+close $handle
+check_error count_cases_missing { read_cases [file join $work missing.txt] } {*no such file*}
+check_error count_cases_garbled { read_cases $garbled } {*garbled.txt:2:*}
+
+puts "count: compiling the testbench"
+set bench [compile_bench $work]
+
+# Reject a missing or garbled discharge time
+check_error count_bench_missing_time { run_bench $bench {+ref_ns_1=31000} } {*missing +ntc_ns_1*}
+check_error count_bench_garbled_time { run_bench $bench {+ref_ns_1=31000 +ntc_ns_1=abc} } {*positive time*}
+
+# Build one reading per case, then the swapped pairs
+set arguments {}
+set readings {}
+set reading 0
+foreach case $cases {
+    lassign $case celsius fraction
+    set referenceNs [discharge_ns $referenceOhm $fraction]
+    set thermistorNs [discharge_ns [thermistor $celsius] $fraction]
+    incr reading
+    lappend arguments +ref_ns_$reading=$referenceNs +ntc_ns_$reading=$thermistorNs
+    lappend readings [list $reading $celsius $fraction $referenceNs $thermistorNs normal]
+}
+foreach celsius {-6 20 64} {
+    set referenceNs [discharge_ns $referenceOhm 0.35]
+    set thermistorNs [discharge_ns [thermistor $celsius] 0.35]
+    incr reading
+    lappend arguments +ref_ns_$reading=$thermistorNs +ntc_ns_$reading=$referenceNs
+    lappend readings [list $reading $celsius 0.35 $thermistorNs $referenceNs swapped]
+}
+lappend arguments +readings=$reading
+
+puts "count: running $reading readings"
+set result [run_bench $bench $arguments]
+
+foreach entry $readings {
+    lassign $entry reading celsius fraction referenceNs thermistorNs order
+    set name [format "count_%s_%gC_k%g" $order $celsius $fraction]
+    if {![dict exists $result $reading code]} {
+        check $name 0 "(no result)"
+        continue
+    }
+    set code [dict get $result $reading code]
+    set valid [dict get $result $reading valid]
+    set referenceCount [dict get $result $reading ref_count]
+    set thermistorCount [dict get $result $reading ntc_count]
+    set wanted [expr {round(2.0 * $celsius - 60.0)}]
+    puts [format "count: %s, %g C, k %g: N_ref %d, N_ntc %d, code %d, wanted %d" \
+        $order $celsius $fraction $referenceCount $thermistorCount $code $wanted]
+    if {$order eq "normal"} {
+        check ${name}_ref_count {$referenceCount in [counts_for $referenceNs]} \
+            "(N_ref $referenceCount for [expr {$referenceNs / $clockNs}] cycles)"
+        check ${name}_ntc_count {$thermistorCount in [counts_for $thermistorNs]} \
+            "(N_ntc $thermistorCount for [expr {$thermistorNs / $clockNs}] cycles)"
+        set centred [ratio_code [expr {(2.0 * $thermistorCount + 1) / (2.0 * $referenceCount + 1)}]]
+        check ${name}_code {$valid == 1 && abs($code - $wanted) <= 1} "(code $code, wanted $wanted)"
+        check ${name}_centred {$code == $centred} "(code $code, centred counts give $centred)"
+    } else {
+        check ${name}_differs {$valid == 1 && abs($code - $wanted) > 1} "(code $code, true code $wanted)"
+    }
+}
+
+# Check the sequence seen by the testbench
+check count_no_overlap {[dict get $result overlaps] == 0}
+check count_no_timeout {[dict get $result timeouts] == 0}
+check count_code_with_valid {[dict get $result invalid_codes] == 0 && [dict get $result late_codes] == 0}
+
+finish
