@@ -40,9 +40,9 @@ xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model logic d_cosim simulation="$ROOT/build/cosim/lobtdc_cosim.so"
 abridge_in [clk en trig_o] [clk_d en_d trig_d] to_digital
-alogic [clk_d en_d trig_d] [pre_b_d pd_ntc_d pd_ref_d valid_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d] logic
-abridge_out [pre_b_d pd_ntc_d pd_ref_d valid_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d]
-+ [pre_l pd_ntc_l pd_ref_l valid code0 code1 code2 code3 code4 code5 code6 code7] to_analog
+alogic [clk_d en_d trig_d] [pre_b_d pd_ntc_d pd_ref_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d] logic
+abridge_out [pre_b_d pd_ntc_d pd_ref_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d]
++ [pre_l pd_ntc_l pd_ref_l code0 code1 code2 code3 code4 code5 code6 code7 valid] to_analog
 
 * output buffers of the logic drive the switches
 xbuf_pre pre_l 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
@@ -69,9 +69,9 @@ meas tran charge integ i(vdda_src) from=$&t_en to=$&t_val
 
 * read CODE as two's complement
 let last = length(v(code0)) - 1
-let code = (v(code0)[last] > half) + 2 * (v(code1)[last] > half) + 4 * (v(code2)[last] > half)
-let code = code + 8 * (v(code3)[last] > half) + 16 * (v(code4)[last] > half) + 32 * (v(code5)[last] > half)
-let code = code + 64 * (v(code6)[last] > half) - 128 * (v(code7)[last] > half)
+let code = (v(code0)[last] gt half) + 2 * (v(code1)[last] gt half) + 4 * (v(code2)[last] gt half)
+let code = code + 8 * (v(code3)[last] gt half) + 16 * (v(code4)[last] gt half) + 32 * (v(code5)[last] gt half)
+let code = code + 64 * (v(code6)[last] gt half) - 128 * (v(code7)[last] gt half)
 
 let expected = floor(2 * tthermistor - 60 + 0.5)
 let code_error_lsb = abs(code - expected)

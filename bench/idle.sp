@@ -35,12 +35,12 @@ xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
 .save i(vdda_src) i(vdd_src) v(sense) v(pd_ref) v(valid)
 
 .control
-* average over 64 cycles after the supply and the logic have settled
-tran 0.2n 8u 0 0.2n
-meas tran q_front integ i(vdda_src) from=6u to=8u
-meas tran q_logic integ i(vdd_src) from=6u to=8u
-let front_na = -q_front / 2u * 1e9
-let logic_na = -q_logic / 2u * 1e9
+* average over 32 cycles after the supply and the logic have settled
+tran 0.1n 3u uic
+meas tran q_front integ i(vdda_src) from=2u to=3u
+meas tran q_logic integ i(vdd_src) from=2u to=3u
+let front_na = -q_front / 1u * 1e9
+let logic_na = -q_logic / 1u * 1e9
 let current_na = front_na + logic_na
 echo "front_na = $&front_na"
 echo "logic_na = $&logic_na"

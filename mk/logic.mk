@@ -11,17 +11,16 @@ LOGIC_HEADER := .subckt lobtdc_logic CLK EN TRIG PRE_B PD_NTC PD_REF \
 
 .PHONY: table cosim synth
 
-all: table cosim synth
+all: cosim synth
 
-table: rtl/lobtdc_table.sv
 
 cosim: build/cosim/lobtdc_cosim.so
 
 synth: build/logic/lobtdc_logic.spice
 
-# Threshold table
-rtl/lobtdc_table.sv: tools/table.tcl
-	tclsh tools/table.tcl -output $@
+# Threshold table, committed; test_table checks it against a fresh one
+table:
+	tclsh tools/table.tcl -output rtl/lobtdc_table.sv
 
 # Verilator model for d_cosim
 # vlnggen names its output after the first *.v argument, so the wrapper is

@@ -9,7 +9,11 @@
 // Instance, with lobtdc_cosim.so built by make cosim:
 //   alogic [clk en trig] [pre_b pd_ntc pd_ref code0 code1 code2 code3 code4
 //   + code5 code6 code7 valid] lobtdc_cosim
-//   .model lobtdc_cosim d_cosim simulation="build/cosim/lobtdc_cosim.so"
+//   .model lobtdc_cosim d_cosim simulation="$ROOT/build/cosim/lobtdc_cosim.so"
+//
+// The Verilator model starts every flop at 0, and d_cosim evaluates it only
+// on an input event, so the EN-low outputs appear at the first CLK edge
+// rather than at time zero. Start the clock before anything reads them.
 
 module lobtdc_cosim (
   input  logic [2:0]  inputs,

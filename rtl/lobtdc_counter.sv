@@ -13,11 +13,12 @@ module lobtdc_counter (
   output logic        reference_error
 );
 
-  // count is N = floor(t / Tclk). t runs from the CLK edge that turns the
-  // pull-down on (the edge that asserts clear) to the rise of TRIG at the
-  // first synchroniser flop, so TRIG is counted when it meets that flop's
-  // setup time. The synchroniser shows TRIG two edges late, so the first
-  // two enabled edges after clear are skipped instead of counted.
+  // The count is N = floor(t / Tclk), where t runs from the CLK edge that
+  // turns the pull-down on (the edge that samples clear) to the rise of TRIG
+  // at the D pin of the first synchroniser flop. A rise inside that flop's
+  // setup and hold window can land in either neighbouring count. The
+  // synchroniser shows TRIG two edges late, so the first two counting edges
+  // after clear are skipped.
   localparam int SYNC_LATENCY = 2;
 
   logic [1:0] latency;

@@ -11,7 +11,7 @@ module lobtdc_logic (
   output logic       VALID
 );
 
-  // Quotient fraction bits; tools/table.tcl must be run with the same value
+  // Quotient fraction bits, which must match the generated table
   localparam int FRACTION_BITS = 14;
   localparam int QUOTIENT_BITS = FRACTION_BITS + 8;
 

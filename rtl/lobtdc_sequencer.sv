@@ -58,7 +58,7 @@ module lobtdc_sequencer #(
   assign discharge_end = trig_sync || saturated;
   assign thermistor_error = saturated || count < 16'd8;
 
-  // Try the next lower index bit; entry 255 is zero and never taken
+  // Try the next lower index bit. Entry 255 is zero, so it is never taken.
   assign search_bit = timer[2:0];
   assign table_index = search_index | (8'd1 << search_bit);
   assign search_next = quotient < threshold ? table_index : search_index;
@@ -132,7 +132,7 @@ module lobtdc_sequencer #(
     else
       search_index <= '0;
 
-  // Publish the code and VALID on one edge; index 0 is code -127
+  // Publish the code and VALID on one edge (index 0 is code -127)
   always_ff @(posedge CLK or negedge EN)
     if (!EN) begin
       CODE <= ERROR_CODE;

@@ -11,7 +11,9 @@ module lobtdc_sync (
   logic en_meta;
   logic trig_meta;
 
-  // Release the enable two edges after EN rises
+  // Release the enable two edges after EN rises. EN leaves the clear
+  // asynchronously, which is safe because every flop outside this module
+  // holds its cleared value until en_sync rises.
   always_ff @(posedge CLK or negedge EN)
     if (!EN) begin
       en_meta <= 1'b0;

@@ -1,6 +1,7 @@
 # Count path against known discharges
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] logic_lib.tcl]
 cd $::root
 
 set clockNs 31.25
@@ -15,12 +16,6 @@ proc thermistor {celsius} {
 # Discharge time in ns through a resistor to the trip level
 proc discharge_ns {ohm fraction} {
     expr {$ohm * $::capacitance * log(1.0 / $fraction) * 1e9}
-}
-
-# Code for a centred count ratio, clamped to the table range
-proc ratio_code {ratio} {
-    set celsius [expr {1.0 / (1.0 / 298.15 + log($ratio) / 4250.0) - 273.15}]
-    expr {max(-127, min(127, round(2.0 * $celsius - 60.0)))}
 }
 
 # Count expected for a time, or both neighbours when it meets an edge
@@ -53,29 +48,6 @@ proc read_cases {path} {
     close $handle
     if {![llength $cases]} { error "$path: no cases" }
     return $cases
-}
-
-# Compile the RTL and the testbench
-proc compile_bench {work} {
-    file mkdir $work
-    set sources [lsearch -all -inline -not [lsort [glob rtl/lobtdc_*.sv]] *_cosim.sv]
-    set bench [file join $work bench.vvp]
-    exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_tb.sv 2>@1
-    return $bench
-}
-
-# Run the testbench and collect its figures
-proc run_bench {bench arguments} {
-    set output [exec vvp -n $bench {*}$arguments 2>@1]
-    set result [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^reading (\d+) (.*)$} $line -> reading fields]} {
-            foreach {key equals value} $fields { dict set result $reading $key $value }
-        } elseif {[regexp {^(\w+) = (-?\d+)$} $line -> key value]} {
-            dict lappend result $key $value
-        }
-    }
-    return $result
 }
 
 puts "count: reading tests/cases/logic_count.txt"

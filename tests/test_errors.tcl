@@ -1,6 +1,7 @@
 # Failed readings at the count limits
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] logic_lib.tcl]
 cd $::root
 
 set clockNs 31.25
@@ -34,29 +35,6 @@ proc read_cases {path} {
 proc count_ns {count} {
     if {$count eq "open"} { return $::openNs }
     expr {($count + 0.5) * $::clockNs}
-}
-
-# Compile the RTL and the testbench
-proc compile_bench {work} {
-    file mkdir $work
-    set sources [lsearch -all -inline -not [lsort [glob rtl/lobtdc_*.sv]] *_cosim.sv]
-    set bench [file join $work bench.vvp]
-    exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_tb.sv 2>@1
-    return $bench
-}
-
-# Run the testbench and collect its figures
-proc run_bench {bench arguments} {
-    set output [exec vvp -n $bench {*}$arguments 2>@1]
-    set result [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^reading (\d+) (.*)$} $line -> reading fields]} {
-            foreach {key equals value} $fields { dict set result $reading $key $value }
-        } elseif {[regexp {^(\w+) = (-?\d+)$} $line -> key value]} {
-            dict lappend result $key $value
-        }
-    }
-    return $result
 }
 
 puts "errors: reading tests/cases/logic_errors.txt"

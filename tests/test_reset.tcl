@@ -1,32 +1,10 @@
 # Reset from unknown flops
 
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] logic_lib.tcl]
 cd $::root
 
 set clockNs 31.25
-
-# Compile the RTL and the testbench
-proc compile_bench {work} {
-    file mkdir $work
-    set sources [lsearch -all -inline -not [lsort [glob rtl/lobtdc_*.sv]] *_cosim.sv]
-    set bench [file join $work bench.vvp]
-    exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_tb.sv 2>@1
-    return $bench
-}
-
-# Run the testbench and collect its figures
-proc run_bench {bench arguments} {
-    set output [exec vvp -n $bench {*}$arguments 2>@1]
-    set result [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^reading (\d+) (.*)$} $line -> reading fields]} {
-            foreach {key equals value} $fields { dict set result $reading $key $value }
-        } elseif {[regexp {^(\w+) = (-?\d+)$} $line -> key value]} {
-            dict lappend result $key $value
-        }
-    }
-    return $result
-}
 
 # Every flop must start at X in Icarus, so no RTL file may hold an initial block
 puts "reset: scanning rtl/ for initial blocks"
@@ -46,17 +24,8 @@ check reset_no_initial_blocks {[llength $initialBlocks] == 0} "($initialBlocks)"
 puts "reset: compiling the testbench"
 set bench [compile_bench [file join build tests reset]]
 
-# Abort one reading in the first precharge and one in the reference
-# discharge, then take a whole reading at 20 C
-set referenceNs [expr {100e3 * 300e-12 * log(1 / 0.35) * 1e9}]
-set thermistorNs [expr {127.53e3 * 300e-12 * log(1 / 0.35) * 1e9}]
-set arguments [list +readings=3 +abort_cycles_1=300 +abort_cycles_2=[expr {520 + 600}]]
-foreach reading {1 2 3} {
-    lappend arguments +ref_ns_$reading=$referenceNs +ntc_ns_$reading=$thermistorNs
-}
-
 puts "reset: running with EN from X to low, two aborted readings and a whole one"
-set result [run_bench $bench $arguments]
+set result [run_bench $bench [reset_arguments]]
 set unknown [dict get $result unknown_outputs]
 set enableLowErrors [dict get $result enable_low_errors]
 puts "reset: unknown outputs $unknown, outputs off their EN-low values $enableLowErrors"

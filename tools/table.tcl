@@ -23,11 +23,11 @@ foreach {name value} $argv {
 # Check the values
 foreach name {-r25 -beta -rref} {
     set value $option($name)
-    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+    if {![string is double -strict $value]} {
         fail "$name must be a number, got \"$value\""
     }
-    if {$value <= 0} {
-        fail "$name must be positive, got \"$value\""
+    if {!($value > 0 && $value < 1e30)} {
+        fail "$name must be positive and finite, got \"$value\""
     }
 }
 set fraction $option(-fraction)

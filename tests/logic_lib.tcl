@@ -1,0 +1,42 @@
+# Logic testbench helpers
+
+# Compile the RTL and the testbench
+proc compile_bench {work} {
+    file mkdir $work
+    set sources [lsearch -all -inline -not [lsort [glob rtl/lobtdc_*.sv]] *_cosim.sv]
+    set bench [file join $work bench.vvp]
+    exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_tb.sv 2>@1
+    return $bench
+}
+
+# Run the testbench and collect its figures
+proc run_bench {bench arguments} {
+    set output [exec vvp -n $bench {*}$arguments 2>@1]
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^reading (\d+) (.*)$} $line -> reading fields]} {
+            foreach {key equals value} $fields { dict set result $reading $key $value }
+        } elseif {[regexp {^(\w+) = (-?\d+)$} $line -> key value]} {
+            dict lappend result $key $value
+        }
+    }
+    return $result
+}
+
+# Code for a centred count ratio, clamped to the table range
+proc ratio_code {ratio} {
+    set celsius [expr {1.0 / (1.0 / 298.15 + log($ratio) / 4250.0) - 273.15}]
+    expr {max(-127, min(127, round(2.0 * $celsius - 60.0)))}
+}
+
+# Abort one reading in the first precharge and one in the reference
+# discharge, then take a whole reading at 20 C
+proc reset_arguments {} {
+    set referenceNs [expr {100e3 * 300e-12 * log(1 / 0.35) * 1e9}]
+    set thermistorNs [expr {127.53e3 * 300e-12 * log(1 / 0.35) * 1e9}]
+    set arguments [list +readings=3 +abort_cycles_1=300 +abort_cycles_2=[expr {520 + 600}]]
+    foreach reading {1 2 3} {
+        lappend arguments +ref_ns_$reading=$referenceNs +ntc_ns_$reading=$thermistorNs
+    }
+    return $arguments
+}
