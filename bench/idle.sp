@@ -6,9 +6,12 @@ lobtdc current with enable low, front end and synthesised logic on transistors
 .param rntc=100k
 .param tcycle=31.25n
 
-* supplies ramp in 1 us with EN held low
-vdda_src vdda 0 pwl(0 0 1u {vdd})
-vdd_src vdd 0 pwl(0 0 1u {vdd})
+* KLU, because the synthesised logic is about 15,000 transistors
+.options klu
+
+* supplies ramp in 200 ns with EN held low
+vdda_src vdda 0 pwl(0 0 200n {vdd})
+vdd_src vdd 0 pwl(0 0 200n {vdd})
 
 * front end and its external parts
 xfe vdda 0 sense ntc ref pre_b pd_ntc pd_ref trig lobtdc_frontend
@@ -35,15 +38,12 @@ xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
 .save i(vdda_src) i(vdd_src) v(sense) v(pd_ref) v(valid)
 
 .control
-* average over 32 cycles after the supply and the logic have settled
-tran 0.1n 3u uic
-meas tran q_front integ i(vdda_src) from=2u to=3u
-meas tran q_logic integ i(vdd_src) from=2u to=3u
-let front_na = -q_front / 1u * 1e9
-let logic_na = -q_logic / 1u * 1e9
-let current_na = front_na + logic_na
-echo "front_na = $&front_na"
-echo "logic_na = $&logic_na"
-echo "current_na = $&current_na"
+* average over 16 cycles after the supply and the logic have settled
+* Start from zero with uic, because the operating point of the whole logic
+* takes longer than the transient from a cold supply.
+tran 1n 1.5u 0 5n uic
 .endc
+
+* front-end and logic currents
+.include $ROOT/bench/idle_measure.inc
 .end
