@@ -7,8 +7,11 @@ lobtdc whole-circuit conversion from a cold supply ramp
 .param tcycle=31.25n
 
 * supply ramps at 10 mV/us; EN rises 10 us after the supply has settled
+* enable_early=1 raises EN 10 us after VDDA passes 1.4 V instead, on the ramp,
+* which the EN rule forbids; it is kept to show why the rule is there.
+.param enable_early=0
 .param tramp={vdd/10k}
-.param ten={tramp+10u}
+.param ten={enable_early > 0.5 ? 1.4/10k + 10u : tramp + 10u}
 
 * supplies through 0.5 Ohm with 1 nF of decoupling each
 vdda_src vdda_s 0 pwl(0 0 {tramp} {vdd})

@@ -40,3 +40,34 @@ proc reset_arguments {} {
     }
     return $arguments
 }
+
+# Read a case file, one case a line, each line accepted by a check command
+proc read_case_lines {path check message} {
+    set handle [open $path]
+    set cases {}
+    set number 0
+    foreach line [split [read $handle] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![{*}$check $line]} {
+            close $handle
+            error "$path:$number: $message"
+        }
+        lappend cases $line
+    }
+    close $handle
+    if {![llength $cases]} { error "$path: no cases" }
+    return $cases
+}
+
+# Check that a reader rejects a missing file and a garbled second line
+proc check_case_file_errors {prefix work reader good bad} {
+    file mkdir $work
+    set garbled [file join $work garbled.txt]
+    set handle [open $garbled w]
+    puts $handle "$good\n$bad"
+    close $handle
+    check_error ${prefix}_cases_missing [list $reader [file join $work missing.txt]] {*no such file*}
+    check_error ${prefix}_cases_garbled [list $reader $garbled] {*garbled.txt:2:*}
+}

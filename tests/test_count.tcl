@@ -29,25 +29,13 @@ proc counts_for {ns} {
 }
 
 # Read temperature and trip-level pairs
+proc count_case {line} {
+    expr {[llength $line] == 2 && [string is double -strict [lindex $line 0]]
+        && [string is double -strict [lindex $line 1]]
+        && [lindex $line 1] > 0 && [lindex $line 1] < 1}
+}
 proc read_cases {path} {
-    set handle [open $path]
-    set cases {}
-    set number 0
-    foreach line [split [read $handle] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
-            || ![string is double -strict [lindex $line 1]]
-            || [lindex $line 1] <= 0 || [lindex $line 1] >= 1} {
-            close $handle
-            error "$path:$number: expected a temperature and a fraction between 0 and 1"
-        }
-        lappend cases $line
-    }
-    close $handle
-    if {![llength $cases]} { error "$path: no cases" }
-    return $cases
+    read_case_lines $path count_case "expected a temperature and a fraction between 0 and 1"
 }
 
 puts "count: reading tests/cases/logic_count.txt"
@@ -55,13 +43,7 @@ set cases [read_cases tests/cases/logic_count.txt]
 
 # Reject a missing or garbled case file
 set work [file join build tests count]
-file mkdir $work
-set garbled [file join $work garbled.txt]
-set handle [open $garbled w]
-puts $handle "20 0.35\ntwenty 0.35"
-close $handle
-check_error count_cases_missing { read_cases [file join $work missing.txt] } {*no such file*}
-check_error count_cases_garbled { read_cases $garbled } {*garbled.txt:2:*}
+check_case_file_errors count $work read_cases {20 0.35} {twenty 0.35}
 
 puts "count: compiling the testbench"
 set bench [compile_bench $work]

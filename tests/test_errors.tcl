@@ -8,27 +8,16 @@ set clockNs 31.25
 set openNs 3e6
 
 # Read count pairs and their expected results
+proc error_case {line} {
+    lassign $line thermistor reference expected
+    expr {[llength $line] == 3
+        && ([string is integer -strict $thermistor] || $thermistor eq "open")
+        && [string is integer -strict $reference]
+        && ([string is integer -strict $expected] || $expected eq "error")}
+}
 proc read_cases {path} {
-    set handle [open $path]
-    set cases {}
-    set number 0
-    foreach line [split [read $handle] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        lassign $line thermistor reference expected
-        if {[llength $line] != 3
-            || !([string is integer -strict $thermistor] || $thermistor eq "open")
-            || ![string is integer -strict $reference]
-            || !([string is integer -strict $expected] || $expected eq "error")} {
-            close $handle
-            error "$path:$number: expected a thermistor count or open, a reference count, and a code or error"
-        }
-        lappend cases [list $thermistor $reference $expected]
-    }
-    close $handle
-    if {![llength $cases]} { error "$path: no cases" }
-    return $cases
+    read_case_lines $path error_case \
+        "expected a thermistor count or open, a reference count, and a code or error"
 }
 
 # Time that gives a count exactly, half a cycle clear of the edges
@@ -42,13 +31,7 @@ set cases [read_cases tests/cases/logic_errors.txt]
 
 # Reject a missing or garbled case file
 set work [file join build tests errors]
-file mkdir $work
-set garbled [file join $work garbled.txt]
-set handle [open $garbled w]
-puts $handle "8 1000 127\n8 1000 fine"
-close $handle
-check_error errors_cases_missing { read_cases [file join $work missing.txt] } {*no such file*}
-check_error errors_cases_garbled { read_cases $garbled } {*garbled.txt:2:*}
+check_case_file_errors errors $work read_cases {8 1000 127} {8 1000 fine}
 
 puts "errors: compiling the testbench"
 set bench [compile_bench $work]

@@ -23,3 +23,7 @@ Each entry records a design failure met while building lobtdc, its cause and its
 **Comparison read as a redirect.** In an ngspice control block, ``>`` inside ``let`` is taken as an output redirect, so the conversion deck lost its code. The deck uses ``gt``.
 
 **Idle deck too slow.** The idle deck first ran 8 us of the synthesised logic (1110 kit cells) with a 0.2 ns step and had not finished after 20 minutes. It now averages 32 cycles after 2 us and lets ngspice choose its step.
+
+**Enable on a rising supply.** With EN raised 10 us after VDDA passed 1.4 V on a 10 mV/us ramp, the reference discharge saw a rising threshold and the code at 20 C read -24 instead of -20, with VALID high (``conv`` at tt, schematic, ``--at enable_early=1``). The EN rule now asks for a settled supply, and the conversion deck raises EN 10 us after the ramp ends.
+
+**Ratio step too coarse.** With a 20 ns maximum step the ratio errors at the 64 C point scattered by up to 0.1 % between supplies. A 1 ns step agrees with a 0.5 ns step within 0.01 % and is used.

@@ -1,0 +1,91 @@
+# lobtdc
+
+lobtdc is a thermistor-to-digital converter IP for SKY130. An external 100 kOhm NTC thermistor and a 100 kOhm reference resistor discharge an on-chip 300 pF MIM capacitor in turn, a Schmitt trigger times each discharge against a 32 MHz clock, and the logic turns the ratio of the two counts into an 8-bit two's-complement code of 0.5 C per LSB (CODE = 2T - 60, so -6 to 64 C reads -72 to +68). Every rising edge of EN takes one reading, starting with its own reference discharge, so the capacitor, the trigger threshold and the clock frequency cancel in the ratio.
+
+```
+ VDDA ──┬───────────────┐                          VDD
+        │          lobtdc_precharge ◄─ PRE_B ◄─┐    │
+        │               │                      │  ┌─┴──────────────────────┐
+        │      SENSE ───┼──── lobtdc_cap ── VSS │  │ lobtdc_logic           │
+        │        o      │     (300 pF MIM)      ├──┤ sync, sequencer,       ├─► CODE[7:0]
+        └─ lobtdc_schmitt (filtered supply) ─► TRIG ─►  counter, divider,  ├─► VALID
+                 │  │                          │  │ table                  │◄─ EN
+             R_ntc  R_ref   (external)         │  │                        │◄─ CLK 32 MHz
+                 │  │                          │  └────────────────────────┘
+          NTC o  o REF                         │
+              lobtdc_pulldown (matched pair) ◄─┴─ PD_NTC, PD_REF
+                    │
+                   VSS
+```
+
+## Results
+
+Figures come from `signoff run signoff/lobtdc.toml` on the schematic (transistors with estimated wire loads; no block is drawn yet). A dash means the row is not built yet.
+
+RESULTS_TABLE
+
+Only a run whose last line is SIGNOFF PASS is signed off. The rows that are not met or not built are listed in signoff/pending, which CI prints.
+
+## Quick start
+
+On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, with ngspice, Verilator, Icarus Verilog, Yosys and the `signoff` command), run one conversion at the typical corner, which prints the code for a thermistor at 20 C:
+
+```
+make demo
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`bash .ci/run` does what CI does: it installs the packages, builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | front-end supply, 1.4 to 1.95 V |
+| VDD | supply | logic supply, tied to VDDA at the hub |
+| VSS | ground | |
+| CLK | input | 32 MHz clock |
+| EN | input | a rising edge starts one reading; low clears every flop asynchronously and grounds SENSE through the reference resistor |
+| SENSE | analog | capacitor node and near end of both external resistors; at most 5 pF outside the IP |
+| NTC | analog | far end of the thermistor; at most 5 pF outside the IP |
+| REF | analog | far end of the 100 kOhm 0.1 % reference resistor; at most 5 pF outside the IP |
+| CODE[7:0] | output | two's complement, 0.5 C per LSB; 0x80 whenever VALID is low or the reading failed |
+| VALID | output | rises with the code of the reading and stays high until EN falls |
+
+EN must stay low until VDDA has settled at its final value for at least 10 us (and is at least 1.4 V), and VDDA must stay within 2 mV of that value until VALID rises. A reading taken on a rising supply is wrong without any flag: on a 10 mV/us ramp with EN raised 10 us after VDDA passed 1.4 V, a thermistor at 20 C read -24 instead of -20 (``conv`` at tt, schematic).
+
+## Operation
+
+| Step | Switches | Length |
+|---|---|---|
+| EN low | PD_REF on, PRE_B high, PD_NTC off; CODE 0x80, VALID 0 | any |
+| EN synchronised | as above | 2 cycles |
+| precharge | PRE_B low, both pull-downs off, one idle cycle before and after | 512 cycles |
+| reference discharge | PD_REF on, count until the synchronised TRIG rises | N_ref |
+| precharge | as above | 128 cycles |
+| thermistor discharge | PD_NTC on, count | N_ntc |
+| divide | Q = (2 N_ntc + 1) 2^14 / (2 N_ref + 1) | 23 cycles |
+| look up | binary search of the 254 thresholds | 8 cycles |
+| done | front end back to the EN-low state, CODE held, VALID high | until EN falls |
+
+The count N is floor(t / Tclk), with t from the clock edge that turns the pull-down on to the rise of TRIG; the two-cycle latency of the synchroniser is subtracted. A reading fails, and gives CODE 0x80 with VALID high, when the thermistor count is below 8 or saturates at 65535, or when the reference count lies outside 256 to 4095. Codes beyond the table clamp to -127 and +127.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and lobtdc_frontend.spice that wires them; lobtdc_cap.spice is written by tools/cap_array.tcl |
+| rtl/ | the logic in SystemVerilog; lobtdc_table.sv is written by tools/table.tcl |
+| bench/ | ngspice testbenches and the logic bench that `signoff` runs |
+| tests/ | Tcl tests run by `make test`; inputs written here are in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review and the design notes |
+
+## Tools
+
+The project needs `signoff`, the sign-off command of the machine, which runs the benches at the corners and holds each figure to the specification. It also needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, Tcl 8.6 and the SKY130 kit (sky130_fd_pr and sky130_fd_sc_hd). The logic runs in the whole-circuit deck through d_cosim, built with ngspice's vlnggen script.
