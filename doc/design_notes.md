@@ -18,11 +18,43 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Inline comments broke netgen.** A ``$`` inline comment is read by netgen as a parameter token. Size reasons are written after ``;``, which ngspice and netgen both accept.
 
+## Schmitt trigger
+
+**Threshold sweeps jumped.** DC sweeps of the trip level were not monotonic, because the trigger has several DC solutions near its thresholds and ngspice solved each point afresh. The trip levels are measured on transient discharges.
+
+**Slow trip at ss_cold.** With minimum-length PMOS and a regular NMOS stack, the delay at ss_cold and 1.4 V was 342 ns and the trip level moved by 27 mV with the slope. VL is then about 0.47 V, below the NMOS threshold, so nothing held OUT low and the PMOS stack crept it up in weak inversion. nfet_01v8_lvt input devices and a wider input PMOS brought the delay to 31 ns.
+
+**Long output PMOS.** A 2 um long output PMOS improved the ratio of currents between ff_hot and ss_cold but slowed regeneration to 58 ns at tt. It went back to 0.15 um.
+
+**Coarse step hid the trip shift.** A 10 ns step put the trip levels 0.25 to 0.3 mV off, which is larger than the differences being compared. The trigger deck caps the step at 0.5 ns, within 0.02 mV of a 1 ns step.
+
+**Filter resistor too large.** A 2.2 kOhm filter moved the trip level at ss_cold by about 1 mV with the slope. The resistor is now about 0.55 kOhm, and the filter's own share of the trip shift is -0.04 to -0.15 mV.
+
+**No untripped point at ff_hot.** The jitter deck looked for an operating point with OUT below VDD/10 and found none at ff_hot, because the untripped output sits at 0.2 to 0.34 V near VL where the low-threshold NMOS stack fights the PMOS. The limit is VDD/4.
+
+## Logic
+
+**Truncated constant.** Verilator's lint rejected a 9-bit constant expression that overflowed. The precharge lengths became sized integer parameters.
+
+**Unknown check too eager.** Icarus 13's $isunknown returned 1 on a fully known concatenation of the outputs. The testbench compares a reduction XOR against 1'bx instead.
+
+**Cosim library misnamed.** vlnggen names its output after the first .v argument and wrote a file called .so. The wrapper is linked in as lobtdc_cosim.v and Verilator is told the sources are SystemVerilog.
+
+**Cosim outputs zero before the first clock.** Verilator starts flops at 0 and d_cosim evaluates only on an input event, so the outputs read 0 until the first CLK edge. The conversion deck runs the clock from the start of the supply ramp, and the cosim test reads the EN-low state after the clock starts.
+
+**Unconnected power pins.** Yosys treats empty cell modules as blackboxes, and add -global_input skips blackboxes, so the written netlist had no power pins. The cell stubs are read as plain modules, given their power ports, and only then marked as blackboxes.
+
+**Isolation cells in synthesis.** abc mapped some gates to lpflow_isobufsrc. The lpflow and probe cells are excluded.
+
+**Comment read as a pragma.** A comment beginning with the word Verilator in the wrapper was parsed as a pragma by vlnggen. It was reworded.
+
+**Logic on transistors too slow.** A transient of the whole synthesised logic (1110 cells) did not finish in 20 minutes. Three causes were found: the model set-up grows faster than the netlist without ngspice's hsa behaviour (which signoff sets), the operating point of the whole logic is slower than a transient from a cold supply, and a 0.1 ns step forced the maximum step. The idle deck uses KLU, starts from zero with uic and lets ngspice choose its step up to 5 ns, and runs in about 9 minutes at one corner.
+
 ## Benches
 
 **Comparison read as a redirect.** In an ngspice control block, ``>`` inside ``let`` is taken as an output redirect, so the conversion deck lost its code. The deck uses ``gt``.
 
-**Idle deck too slow.** The idle deck first ran 8 us of the synthesised logic (1110 kit cells) with a 0.2 ns step and had not finished after 20 minutes. It now averages 32 cycles after 2 us and lets ngspice choose its step.
+**Clock power with EN low.** The idle deck measures 56 uA at tt and 64 C (``idle`` at tt, schematic), almost all of it in the logic, because CLK keeps toggling the clock pins of all 117 flops while EN is low. The stretch limit is 20 nA. Gating the logic's clock while EN is low is the first step.
 
 **Enable on a rising supply.** With EN raised 10 us after VDDA passed 1.4 V on a 10 mV/us ramp, the reference discharge saw a rising threshold and the code at 20 C read -24 instead of -20, with VALID high (``conv`` at tt, schematic, ``--at enable_early=1``). The EN rule now asks for a settled supply, and the conversion deck raises EN 10 us after the ramp ends.
 
