@@ -52,6 +52,7 @@ xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
 .csparam rreference={rref}
 
 .control
+let half = vsupply / 2
 
 * find the end of the reference discharge
 * A 1 ns step holds the crossing times within 0.01 % of a 0.5 ns step.
