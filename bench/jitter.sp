@@ -33,7 +33,7 @@ set vdd_value = "$&vsupply"
 set vl_value = "$&vl"
 
 * Step IN down from 20 mV above VL until OUT leaves the low state.
-* Low means below VDD/4, because at ff_hot the untripped OUT rises to 0.17 VDD near VL.
+* Low means below VDD/4, because the untripped OUT creeps up near VL.
 delete all
 set vlow = 0
 set count = 0

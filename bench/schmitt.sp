@@ -48,7 +48,7 @@ cwire_rise out_rise 0 5f
 .ic v(in_ref)={vdd} v(in_fast)={vdd} v(in_high)={vdd} v(in_rise)=0
 
 .control
-save in_ref out_ref in_fast out_fast in_high out_high in_rise out_rise vdd_logic xdut_ref.vf vsup_ref#branch vsup_fast#branch
+save in_ref buf_ref in_fast buf_fast in_high out_high xload_high.a_634_159# in_rise buf_rise vdd_logic xdut_ref.vf vsup_ref#branch vsup_fast#branch
 
 * Cap the step at 0.5 ns because a 2 ns step moves the trip levels by up to 0.25 mV.
 tran 0.1n 48u 0 0.5n
@@ -56,16 +56,21 @@ tran 0.1n 48u 0 0.5n
 let vsupply = v(vdd_logic)[0]
 let half = vsupply/2
 
-* Trip level is IN at the moment OUT crosses VDD/2, where the synchroniser flop switches.
-meas tran t50_ref when v(out_ref)=half rise=1
-meas tran t50_fast when v(out_fast)=half rise=1
-meas tran t50_high when v(out_high)=half rise=1
-meas tran t50_rise when v(out_rise)=half fall=1
+* Take the trip level at the load buffer's output, not at OUT.
+* A slow OUT edge reaches the buffer threshold later at the slower slope, which the logic sees.
+meas tran t50_ref when v(buf_ref)=half rise=1
+meas tran t50_fast when v(buf_fast)=half rise=1
+meas tran t50_rise when v(buf_rise)=half fall=1
+
+* The flop case is taken at its master latch output, which follows D while CLK is low.
+meas tran t50_high when v(xload_high.a_634_159#)=half rise=1
+
+* read IN at each crossing
 meas tran vtrip_ref find v(in_ref) at=t50_ref
 meas tran vtrip_fast find v(in_fast) at=t50_fast
 meas tran vtrip_rise find v(in_rise) at=t50_rise
 
-* Delay runs from IN crossing the reference-slope trip level to OUT at VDD/2.
+* Delay runs from IN crossing the reference-slope trip level to the buffer or latch output at VDD/2.
 meas tran tin_fast when v(in_fast)=vtrip_ref fall=1
 meas tran tin_high when v(in_high)=vtrip_ref fall=1
 

@@ -3,21 +3,21 @@
 .subckt lobtdc_schmitt IN OUT VDD VSS
 
 * supply filter
-xrfilt VDD VF VSS sky130_fd_pr__res_high_po_1p41 l=1.2  ; about 0.55 kOhm, because 1.1 kOhm moves the 64 C trip level by 0.25 mV at ff_hot
-xcfilt1 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; three gates give about 10 pF, so tau is 5 to 6 ns
+xrfilt VDD VF VSS sky130_fd_pr__res_high_po_1p41 l=1.2  ; about 0.55 kOhm, so the 62 uA crowbar at ff_hot drops only 34 mV across it
+xcfilt1 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; three gates give about 10 pF, so tau is 4.6 to 5.9 ns
 xcfilt2 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcfilt3 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * estimated wire load
 cvf_wire VF VSS 20f
 
 * pull-up stack and feedback
-xp1 X IN VF VF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; wide so the trip current stays above 2 uA at ss_cold, 1.4 V
-xp2 OUT IN X VF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives OUT, no wider than needed to limit its drain load on OUT
-xp3 VSS OUT X VF sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; ratio to xp1 sets VL near 0.36 to 0.44 of VDD
+xp1 X IN VF VF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; low Vt keeps 7 uA at the ss_cold crossing, where VDD - VL is only 0.8 V
+xp2 OUT IN X VF sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.35 ad=0.7975 as=0.7975 pd=6.08 ps=6.08  ; wide so more current reaches OUT at the trip, which shortens the slow start of its edge
+xp3 VSS OUT X VF sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; ratio to xp1 sets VL at 0.36 to 0.43 of VDD; short so its gate adds under 1 fF to OUT
 
 * pull-down stack and feedback
-xn1 Y IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; low Vt and long L hold OUT low near VL, where IN is only 0.5 V at ss_cold
-xn2 OUT IN Y VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; narrower than xn1 to keep its drain load on OUT small
-xn3 VF OUT Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; lifts Y when OUT is high, which sets VH for the precharge edge
+xn1 Y IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.5 l=0.35 ad=4.785 as=4.785 pd=33.58 ps=33.58  ; wide so Y stays near VSS and xn2 alone sets the pull-down, with no load on OUT
+xn2 OUT IN Y VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18  ; at 0.5 um low-Vt gives the most current near 0.6 V, so OUT is held firmly up to the ss_cold crossing
+xn3 VF OUT Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; lifts Y when OUT is high for VH; long because it and xn1 conduct after every trip until IN falls
 
 .ends lobtdc_schmitt

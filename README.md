@@ -28,15 +28,15 @@ Figures come from `signoff run signoff/lobtdc.toml` on the schematic (transistor
 | Code error, thermistor at 20 C, every corner | at most 2 LSB | 0 LSB | all three corners | conv, schematic |
 | Enable to first valid code | at most 150 us | 102.8 us | ss_cold (72.4 us at ff_hot, 83.8 us at tt) | conv, schematic |
 | Front-end energy per conversion at 1.8 V | at most 4 nJ | 2.56 nJ | tt | conv, schematic |
-| Ratio of discharge times, 27 points of corner, supply and thermistor | at most 0.3 % | 0.543 %, not met | ss_cold, 1.4 V, thermistor 64 C (26 points within 0.3 %) | ratio, schematic |
-| Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.114 % | tt | ratio, schematic |
+| Ratio of discharge times, 27 points of corner, supply and thermistor | at most 0.3 % | 0.232 % | ss_cold, 1.4 V, thermistor 64 C | ratio, schematic |
+| Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.106 % | tt | ratio, schematic |
 | Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.053 % | ss_cold | jitter, schematic |
 | Current with EN low at 64 C (stretch) | at most 20 nA | 69.8 uA, not met | ff_hot (56.5 uA at tt) | idle, schematic |
 | Unknown outputs after reset in Icarus | 0 | 0 | | logic, RTL |
 | Model against transistors, transfer error | | not built yet | | |
 | Logic bench around the model, routed logic (violations, slack) | | not built yet | | |
 
-The ratio row misses at ss_cold, 1.4 V and a thermistor at 64 C, because the trigger takes about 31 ns to switch there, which adds to both discharge times and does not cancel. The idle current is almost all clock power of the logic, which keeps its clock running while EN is low.
+The ratio is worst at ss_cold, 1.4 V and a thermistor at 64 C, where the trigger takes about 11 ns to switch, which adds to both discharge times and does not cancel. The idle current is almost all clock power of the logic, which keeps its clock running while EN is low.
 
 Only a run whose last line is SIGNOFF PASS is signed off. The rows that are not met or not built are listed in signoff/pending, which CI prints.
 

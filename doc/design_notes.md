@@ -32,6 +32,14 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **No untripped point at ff_hot.** The jitter deck looked for an operating point with OUT below VDD/10 and found none at ff_hot, because the untripped output sits at 0.2 to 0.34 V near VL where the low-threshold NMOS stack fights the PMOS. The limit is VDD/4.
 
+**Ratio missed at ss_cold.** With the first trigger the ratio at ss_cold, 1.4 V and a thermistor at 64 C read 0.543 % against 0.3 % (``ratio``, schematic). The trigger took 31 ns to switch there, which adds to both discharge times and does not cancel. Three sizings were tried, judged on that point: low-threshold input PMOS alone (0.278 %), a ratioed stack with a weak feedback PMOS (0.218 %, but VL/VDD reached 0.447 at 1.4 V), and the present one (0.232 %), whose wide xp2 and xn1 bring more current into OUT at the start of its edge and keep the output node small. The price is energy: the trigger now draws about 1.85 nJ a conversion at tt, and the front end 3.52 nJ against 4 nJ.
+
+**Trip level taken at the wrong node.** The trigger deck first took the trip level at OUT and predicted 0.13 % for a sizing that the ratio deck read at 0.218 %. A slow OUT edge reaches the following buffer's threshold later at the slower slope. The trigger deck now takes its trip levels at the buffer output.
+
+**Filter resistor as degeneration.** A 10 to 20 kOhm filter resistor put VH below VL at tt and doubled the trip shift. The filter keeps 0.55 kOhm.
+
+**Energy after every trip.** xn3 and xn1 conduct after each trip until IN falls, and a faster trigger raised the conversion energy at tt from 2.56 to 3.69 nJ. A weaker xn3 (0.42/0.5) brought it to 3.52 nJ.
+
 ## Logic
 
 **Truncated constant.** Verilator's lint rejected a 9-bit constant expression that overflowed. The precharge lengths became sized integer parameters.
