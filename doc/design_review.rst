@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - EN may rise while VDDA is still ramping. At 10 mV/us the reference discharge sees a rising threshold, the ratio reads 17 % high and the code 6 LSB low with VALID high.
      - serious
      - EN must stay low until VDDA has settled (see the Ports table), and the supply must stay within 2 mV during a reading.
-     - ``conv`` bench, which ramps the supply at 10 mV/us and raises EN 10 us after it has settled. The case held on the schematic at tt: with EN raised 10 us after VDDA passed 1.4 V (``--at enable_early=1``) the code read -24 instead of -20, with VALID high.
+     - ``conv`` bench, which ramps the supply at 10 mV/us and raises EN 10 us after it has settled. The case held on the schematic at tt with the first trigger sizing: with EN raised 10 us after VDDA passed 1.4 V (``--at enable_early=1``) the code read -24 instead of -20, with VALID high.
    * - S2
      - A transfer error judged after an offset fitted at each corner hides a constant table shift that the product cannot remove.
      - serious

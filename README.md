@@ -20,25 +20,25 @@ lobtdc is a thermistor-to-digital converter IP for SKY130. An external 100 kOhm 
 
 ## Results
 
-Figures come from `signoff run signoff/lobtdc.toml` on the schematic (transistors with estimated wire loads; no block is drawn yet), at the corners tt (1.8 V, 25 C), ss_cold (1.4 V, -6 C, resistors and capacitors high) and ff_hot (1.95 V, 64 C, low).
+Figures come from `signoff run signoff/lobtdc.toml`, as run by `.ci/run` in a clean clone, on the schematic (transistors with estimated wire loads; no block is drawn yet), at the corners tt (1.8 V, 25 C), ss_cold (1.4 V, -6 C, resistors and capacitors high) and ff_hot (1.95 V, 64 C, low).
 
 | Row | Limit | Result | Worst case | Source |
 |---|---|---|---|---|
 | Code error, thermistor at 20 C, typical | at most 1 LSB | 0 LSB (code -20) | tt | conv, schematic |
 | Code error, thermistor at 20 C, every corner | at most 2 LSB | 0 LSB | all three corners | conv, schematic |
-| Enable to first valid code | at most 150 us | 102.8 us | ss_cold (72.4 us at ff_hot, 83.8 us at tt) | conv, schematic |
-| Front-end energy per conversion at 1.8 V | at most 4 nJ | 2.56 nJ | tt | conv, schematic |
+| Enable to first valid code | at most 150 us | 89.9 us | tt (89.7 us at ss_cold, 84.5 us at ff_hot) | conv, schematic |
+| Front-end energy per conversion at 1.8 V | at most 4 nJ | 3.52 nJ | tt (about 1.85 nJ of it in the trigger, from a probe run on the schematic outside sign-off) | conv, schematic |
 | Ratio of discharge times, 27 points of corner, supply and thermistor | at most 0.3 % | 0.232 % | ss_cold, 1.4 V, thermistor 64 C | ratio, schematic |
 | Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.106 % | tt | ratio, schematic |
-| Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.053 % | ss_cold | jitter, schematic |
-| Current with EN low at 64 C (stretch) | at most 20 nA | 69.8 uA, not met | ff_hot (56.5 uA at tt) | idle, schematic |
+| Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.051 % | ss_cold | jitter, schematic |
+| Current with EN low at 64 C (stretch) | at most 20 nA | 69.8 uA, not met | ff_hot (56.5 uA at tt); the front end's share is 6.6 nA at ff_hot | idle, schematic |
 | Unknown outputs after reset in Icarus | 0 | 0 | | logic, RTL |
 | Model against transistors, transfer error | | not built yet | | |
 | Logic bench around the model, routed logic (violations, slack) | | not built yet | | |
 
 The ratio is worst at ss_cold, 1.4 V and a thermistor at 64 C, where the trigger takes about 11 ns to switch, which adds to both discharge times and does not cancel. The idle current is almost all clock power of the logic, which keeps its clock running while EN is low.
 
-Only a run whose last line is SIGNOFF PASS is signed off. The rows that are not met or not built are listed in signoff/pending, which CI prints.
+That run ended SIGNOFF OPEN: every failing row is listed in signoff/pending, which CI prints. Only a run whose last line is SIGNOFF PASS is signed off. The planted fault (a thermistor pull-down entered with a tenth of its width) makes the ratio row fail, as it must.
 
 ## Quick start
 
@@ -71,7 +71,7 @@ make test
 | CODE[7:0] | output | two's complement, 0.5 C per LSB; 0x80 whenever VALID is low or the reading failed |
 | VALID | output | rises with the code of the reading and stays high until EN falls |
 
-EN must stay low until VDDA has settled at its final value for at least 10 us (and is at least 1.4 V), and VDDA must stay within 2 mV of that value until VALID rises. A reading taken on a rising supply is wrong without any flag: on a 10 mV/us ramp with EN raised 10 us after VDDA passed 1.4 V, a thermistor at 20 C read -24 instead of -20 (``conv`` at tt, schematic).
+EN must stay low until VDDA has settled at its final value for at least 10 us (and is at least 1.4 V), and VDDA must stay within 2 mV of that value until VALID rises. A reading taken on a rising supply is wrong without any flag: on a 10 mV/us ramp with EN raised 10 us after VDDA passed 1.4 V, a thermistor at 20 C read -24 instead of -20 (``conv`` at tt, schematic, with the first trigger sizing).
 
 ## Operation
 

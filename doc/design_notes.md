@@ -64,6 +64,6 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Clock power with EN low.** The idle deck measures 56 uA at tt and 64 C (``idle`` at tt, schematic), almost all of it in the logic, because CLK keeps toggling the clock pins of all 117 flops while EN is low. The stretch limit is 20 nA. Gating the logic's clock while EN is low is the first step.
 
-**Enable on a rising supply.** With EN raised 10 us after VDDA passed 1.4 V on a 10 mV/us ramp, the reference discharge saw a rising threshold and the code at 20 C read -24 instead of -20, with VALID high (``conv`` at tt, schematic, ``--at enable_early=1``). The EN rule now asks for a settled supply, and the conversion deck raises EN 10 us after the ramp ends.
+**Enable on a rising supply.** With EN raised 10 us after VDDA passed 1.4 V on a 10 mV/us ramp, the reference discharge saw a rising threshold and the code at 20 C read -24 instead of -20, with VALID high (``conv`` at tt, schematic, ``--at enable_early=1``, with the first trigger sizing). The EN rule now asks for a settled supply, and the conversion deck raises EN 10 us after the ramp ends.
 
 **Ratio step too coarse.** With a 20 ns maximum step the ratio errors at the 64 C point scattered by up to 0.1 % between supplies. A 1 ns step agrees with a 0.5 ns step within 0.01 % and is used.
