@@ -38,7 +38,7 @@ xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
 .save i(vdda_src) i(vdd_src) v(sense) v(pd_ref) v(valid)
 
 .control
-* average over 16 cycles after the supply and the logic have settled
+* run until 16 cycles past 1 us, which the measurement averages
 * Start from zero with uic, because the operating point of the whole logic
 * takes longer than the transient from a cold supply.
 tran 1n 1.5u 0 5n uic
