@@ -57,14 +57,27 @@ xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
 .csparam vsupply={vdd}
 .csparam tenable={ten}
 .csparam tthermistor={tntc}
+.csparam cycle={tcycle}
+.csparam rthermistor={rntc}
 
 .control
 let half = vsupply / 2
-let tlimit = tenable + 200u
 
-* run until VALID rises
+* Bound the run by the slowest reading: both precharges and the logic in
+* 25 us, and each discharge to a trip level of 0.2 VDD on 342 pF, below
+* the lowest level and above the highest capacitance of any corner.
+let tlimit = tenable + 25u + (100k + rthermistor) * 342p * ln(5)
+
+* run until VALID rises, then one cycle more, where CODE is read
 stop when v(valid) > $&half
 tran 10n $&tlimit 0 20n
+let tlast = time[length(time) - 1]
+if tlast lt tlimit
+  let tread = tlast + 1.5 * cycle
+  delete all
+  stop when time > $&tread
+  resume
+end
 
 .endc
 

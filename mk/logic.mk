@@ -1,6 +1,6 @@
 # Logic builds
 
-LOGIC_RTL := $(addprefix rtl/,lobtdc_sync.sv lobtdc_counter.sv lobtdc_divider.sv \
+LOGIC_RTL := $(addprefix rtl/,lobtdc_clock_gate.sv lobtdc_sync.sv lobtdc_counter.sv lobtdc_divider.sv \
 	lobtdc_sequencer.sv lobtdc_table.sv lobtdc_logic.sv)
 LOGIC_CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIBERTY := $(LOGIC_CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -49,12 +49,14 @@ build/logic/cells.v: $(LOGIC_CELL_SPICE)
 		print "endmodule" }' > $@
 
 # Flat netlist of kit cells for transistor-level decks
-# The cell modules are read as plain modules so that add -global_input
+# Liberty supplies the clock gate's pin directions during synthesis. The cell
+# modules are then read again as plain modules so that add -global_input
 # reaches their power pins; they become blackboxes before writing.
 build/logic/lobtdc_logic.spice: $(LOGIC_RTL) build/logic/cells.v
 	@echo "synth: mapping lobtdc_logic onto sky130_fd_sc_hd"
 	yosys -q -l build/logic/synth.log -p " \
-		read_slang $(LOGIC_RTL) --top lobtdc_logic; \
+		read_liberty -lib $(LOGIC_LIBERTY); \
+		read_slang -D SYNTHESIS $(LOGIC_RTL) --top lobtdc_logic; \
 		synth -flatten -top lobtdc_logic; \
 		dfflibmap -liberty $(LOGIC_LIBERTY) $(LOGIC_DONT_USE); \
 		abc -liberty $(LOGIC_LIBERTY) $(LOGIC_DONT_USE); \
@@ -64,7 +66,7 @@ build/logic/lobtdc_logic.spice: $(LOGIC_RTL) build/logic/cells.v
 		opt_clean -purge; \
 		tee -q -o build/logic/stat.txt stat -liberty $(LOGIC_LIBERTY); \
 		rename -hide w:* i:* o:* %u %d; \
-		read_verilog -noblackbox build/logic/cells.v; \
+		read_verilog -overwrite -noblackbox build/logic/cells.v; \
 		add -global_input VPWR 1 =*; \
 		add -global_input VGND 1 =*; \
 		add -global_input VPB 1 =*; \

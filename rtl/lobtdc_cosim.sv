@@ -11,9 +11,9 @@
 //   + code5 code6 code7 valid] lobtdc_cosim
 //   .model lobtdc_cosim d_cosim simulation="$ROOT/build/cosim/lobtdc_cosim.so"
 //
-// The Verilator model starts every flop at 0, and d_cosim evaluates it only
-// on an input event, so the EN-low outputs appear at the first CLK edge
-// rather than at time zero. Start the clock before anything reads them.
+// The Verilator model starts every flop at 0 and d_cosim evaluates it only
+// on an input event, so the EN-low outputs appear at the first input edge
+// (normally CLK) rather than at time zero.
 
 module lobtdc_cosim (
   input  logic [2:0]  inputs,
@@ -21,10 +21,18 @@ module lobtdc_cosim (
 );
 
   logic [7:0] code;
+  logic       enable = 1'b1;
+
+  // Start the core's EN high and let it follow the pin from the first
+  // evaluation. Verilator sees no falling EN when EN starts low, and the gated
+  // clock reaches no flop, so this edge stands in for silicon's
+  // level-sensitive clear.
+  always @(inputs)
+    enable = inputs[1];
 
   lobtdc_logic logic_core (
     .CLK(inputs[2]),
-    .EN(inputs[1]),
+    .EN(enable),
     .TRIG(inputs[0]),
     .PRE_B(outputs[11]),
     .PD_NTC(outputs[10]),

@@ -15,6 +15,7 @@ module lobtdc_logic (
   localparam int FRACTION_BITS = 14;
   localparam int QUOTIENT_BITS = FRACTION_BITS + 8;
 
+  logic                     clock;
   logic                     en_sync;
   logic                     trig_sync;
   logic [15:0]              count;
@@ -30,8 +31,15 @@ module lobtdc_logic (
   logic [7:0]               table_index;
   logic [QUOTIENT_BITS-1:0] threshold;
 
-  lobtdc_sync sync (
+  // Stop every flop's clock while EN is low
+  lobtdc_clock_gate clock_gate (
     .CLK,
+    .EN,
+    .GCLK(clock)
+  );
+
+  lobtdc_sync sync (
+    .CLK(clock),
     .EN,
     .TRIG,
     .en_sync,
@@ -39,7 +47,7 @@ module lobtdc_logic (
   );
 
   lobtdc_sequencer #(.FRACTION_BITS(FRACTION_BITS)) sequencer (
-    .CLK,
+    .CLK(clock),
     .EN,
     .en_sync,
     .trig_sync,
@@ -62,7 +70,7 @@ module lobtdc_logic (
   );
 
   lobtdc_counter counter (
-    .CLK,
+    .CLK(clock),
     .EN,
     .clear(count_clear),
     .run(count_run),
@@ -75,7 +83,7 @@ module lobtdc_logic (
   );
 
   lobtdc_divider #(.FRACTION_BITS(FRACTION_BITS)) divider (
-    .CLK,
+    .CLK(clock),
     .EN,
     .start(divide_start),
     .thermistor_count(count),

@@ -54,6 +54,7 @@ module lobtdc_sequencer #(
   logic [7:0] search_next;
   logic       discharge_end;
   logic       thermistor_error;
+  logic       code_loaded;
 
   assign discharge_end = trig_sync || saturated;
   assign thermistor_error = saturated || count < 16'd8;
@@ -132,17 +133,22 @@ module lobtdc_sequencer #(
     else
       search_index <= '0;
 
-  // Publish the code and VALID on one edge (index 0 is code -127)
+  // Load CODE, then raise VALID one edge later, so that a reader
+  // sampling CODE on the rising edge of VALID takes the settled value
   always_ff @(posedge CLK or negedge EN)
     if (!EN) begin
       CODE <= ERROR_CODE;
+      code_loaded <= 1'b0;
       VALID <= 1'b0;
-    end else if (state == SEARCH && search_bit == 0) begin
-      CODE <= search_next - 8'd127;
-      VALID <= 1'b1;
-    end else if (state == IDLE_AFTER_NTC && !divide_start) begin
-      CODE <= ERROR_CODE;
-      VALID <= 1'b1;
+    end else begin
+      if (state == SEARCH && search_bit == 0) begin
+        CODE <= search_next - 8'd127;
+        code_loaded <= 1'b1;
+      end else if (state == IDLE_AFTER_NTC && !divide_start) begin
+        CODE <= ERROR_CODE;
+        code_loaded <= 1'b1;
+      end
+      VALID <= code_loaded;
     end
 
 endmodule

@@ -31,7 +31,7 @@ set referenceNs [expr {($referenceCount + 0.5) * $clockNs}]
 set thermistorEdge [expr {$referenceEdge + $referenceCount + 133}]
 set thermistorNs [expr {($thermistorCount + 0.5) * $clockNs}]
 set secondPrechargeNs [edge_ns [expr {$referenceEdge + $referenceCount + 4}]]
-set validEdge [expr {$thermistorEdge + $thermistorCount + 3 + 1 + 23 + 8}]
+set validEdge [expr {$thermistorEdge + $thermistorCount + 3 + 1 + 23 + 8 + 1}]
 set stopNs [expr {[edge_ns $validEdge] + 500}]
 set trigger [list 0 1.8 \
     [expr {[edge_ns $prechargeEdge] + $senseRiseNs}] 1.8 \
@@ -68,6 +68,7 @@ tran 1n [format %.0fn $stopNs]"
 foreach name $outputs {
     puts $handle "meas tran ${name}_low find v(${name}_a) at=500n"
     puts $handle "meas tran ${name}_end find v(${name}_a) at=[format %.0fn [expr {$stopNs - 10}]]"
+    puts $handle "meas tran ${name}_before find v(${name}_a) at=[format %.3fn [expr {[edge_ns $validEdge] - $clockNs / 2}]]"
 }
 puts $handle "meas tran precharge_fall when v(pre_b_a)=0.9 fall=1
 meas tran precharge_rise when v(pre_b_a)=0.9 rise=1 td=${enableNs}n
@@ -125,5 +126,8 @@ set code [code_at end]
 puts [format "cosim: VALID rises at %.3f us, CODE 0x%02x" [expr {[figure valid_rise] * 1e6}] $code]
 check cosim_valid_edge {abs([figure valid_rise] * 1e9 - [edge_ns $validEdge] - 2.5) < 2.5}
 check cosim_code {[figure valid_end] > 0.9 && $code == 0xec} "(CODE [format 0x%02x $code])"
+set early [code_at before]
+check cosim_code_before_valid {[figure valid_before] < 0.9 && $early == 0xec} \
+    "(CODE [format 0x%02x $early] half a cycle before VALID)"
 
 finish

@@ -41,13 +41,21 @@ set plus [measure measure_conv_plus23.sp]
 check conv_code_plus23 {[near $plus code 23 0] && [near $plus code_error_lsb 43 0]}
 set invalid [measure measure_conv_no_valid.sp]
 check conv_no_valid_gives_no_figure {![dict exists $invalid t_valid_us] && ![dict exists $invalid energy_nj]}
+set senseHigh [measure measure_conv_sense_high.sp]
+check conv_sense_high_gives_no_figure {[near $senseHigh sense_before_mv 20 0.01] && ![dict exists $senseHigh code_error_lsb]}
+set codeBefore [measure measure_conv_code_before.sp]
+check conv_code_before_gives_no_figure {[near $codeBefore code_before 0 0] && ![dict exists $codeBefore code_error_lsb]}
 
 # Mean supply currents, each part larger in turn
 set logicHigh [measure measure_idle_logic_high.sp]
 check idle_logic_high {[near $logicHigh front_na 100 0.01] && [near $logicHigh logic_na 1000 0.1]
-    && [near $logicHigh current_na 1100 0.1]}
+    && [near $logicHigh current_na 1100 0.1] && [near $logicHigh settled_us 1.5 0.001]}
 set frontHigh [measure measure_idle_front_high.sp]
 check idle_front_high {[near $frontHigh front_na 1000 0.1] && [near $frontHigh logic_na 100 0.01]}
+set late [measure measure_idle_late_settle.sp]
+check idle_late_settle {[near $late settled_us 2.5 0.001] && [near $late logic_na 1000 0.1]}
+set rising [measure measure_idle_never_settles.sp]
+check idle_never_settles_gives_no_figure {![dict exists $rising current_na]}
 set missing [measure measure_idle_no_logic.sp]
 check idle_missing_supply_gives_no_figure {![dict exists $missing current_na]}
 

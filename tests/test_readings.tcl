@@ -56,6 +56,8 @@ check readings_precharge_start {$starts eq {4 4 4}} "(edges $starts)"
 check readings_precharge_lengths {$precharges eq {512 128 512 128 512 128}} "($precharges)"
 check readings_no_overlap {[dict get $result overlaps] == 0}
 check readings_code_with_valid {[dict get $result invalid_codes] == 0 && [dict get $result late_codes] == 0}
+check readings_code_before_valid {[dict get $result early_codes] == 0} \
+    "([dict get $result early_codes] readings changed CODE on the edge that raised VALID)"
 check readings_enable_low_values {[dict get $result enable_low_errors] == 0}
 
 finish

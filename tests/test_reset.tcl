@@ -38,4 +38,14 @@ check reset_whole_reading {[dict exists $result 3 code] && [dict get $result 3 v
     && [dict get $result 3 code] == -20} "([expr {[dict exists $result 3 code] ? [dict get $result 3 code] : {none}}])"
 check reset_no_overlap {[dict get $result overlaps] == 0}
 
+# Raise and drop EN at 32 phases of CLK; the gated clock must never give a runt pulse
+puts "reset: raising and dropping EN at 32 phases of CLK"
+set result [run_bench $bench [concat [reset_arguments] +enable_phase_steps=32]]
+set short [dict get $result short_clock_pulses]
+puts "reset: short gated clock pulses $short, outputs off their EN-low values [dict get $result enable_low_errors]"
+check reset_phase_sweep_ran {[dict get $result enable_phase_steps] == 32}
+check reset_clock_gate_clean {$short == 0} "($short short pulses)"
+check reset_phase_sweep_enable_low {[dict get $result enable_low_errors] == 0}
+check reset_phase_sweep_whole_reading {[dict exists $result 3 code] && [dict get $result 3 code] == -20}
+
 finish

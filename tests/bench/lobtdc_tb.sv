@@ -27,6 +27,10 @@ module lobtdc_tb;
   int  invalid_codes = 0;
   int  enable_low_errors = 0;
   int  late_codes = 0;
+  int  early_codes = 0;
+  int  code_lead = 0;
+  int  short_clock_pulses = 0;
+  real clock_edge = -1.0;
   int  timeouts = 0;
   logic [7:0] last_code;
   logic       last_valid;
@@ -65,8 +69,16 @@ module lobtdc_tb;
         unknown_outputs++;
       if ((!PRE_B && (PD_REF || PD_NTC)) || (PD_REF && PD_NTC))
         overlaps++;
-      if (!VALID && CODE !== 8'h80)
-        invalid_codes++;
+      // CODE may lead VALID by one cycle, never more
+      if (!VALID && CODE !== 8'h80) begin
+        code_lead++;
+        if (code_lead > 1)
+          invalid_codes++;
+      end else begin
+        code_lead = 0;
+      end
+      if (last_valid === 1'b0 && VALID === 1'b1 && CODE !== last_code)
+        early_codes++;
       if (last_valid === 1'b1 && VALID && CODE !== last_code)
         late_codes++;
       if (EN === 1'b0)
@@ -74,6 +86,15 @@ module lobtdc_tb;
       last_code = CODE;
       last_valid = VALID;
     end
+
+  // Flag gated clock pulses shorter than 40 % of the period
+  always @(dut.clock) begin
+    if (clock_edge >= 0.0 && $realtime - clock_edge < 0.4 * CLOCK_NS) begin
+      short_clock_pulses++;
+      $display("short clock pulse at %0.3f ns: %0.3f ns", $realtime, $realtime - clock_edge);
+    end
+    clock_edge = $realtime;
+  end
 
   // Report each precharge length
   always @(negedge PRE_B) precharge_start = $realtime;
@@ -149,7 +170,22 @@ module lobtdc_tb;
     repeat (20) @(posedge CLK);
   endtask
 
+  // Raise and drop EN at every phase of CLK, aborting each reading
+  task automatic sweep_enable_phase(input int steps);
+    for (int step = 0; step < steps; step++) begin
+      @(posedge CLK);
+      #(CLOCK_NS * step / steps) EN = 1'b1;
+      repeat (3) @(posedge CLK);
+      // Keep the fall 0.3 ns off the falling CLK edge, where the outputs are checked
+      #(CLOCK_NS * ((step * 7) % steps) / steps + 0.3) EN = 1'b0;
+      #0.01 check_enable_low("phase");
+      repeat (2) @(posedge CLK);
+    end
+    $display("enable_phase_steps = %0d", steps);
+  endtask
+
   initial begin
+    int phase_steps;
     if (!$value$plusargs("readings=%d", readings))
       readings = 1;
 
@@ -158,6 +194,9 @@ module lobtdc_tb;
     started = 1'b1;
     #0.01 check_enable_low("start");
 
+    if ($value$plusargs("enable_phase_steps=%d", phase_steps))
+      sweep_enable_phase(phase_steps);
+
     for (int reading = 1; reading <= readings; reading++)
       take_reading(reading);
 
@@ -165,6 +204,8 @@ module lobtdc_tb;
     $display("overlaps = %0d", overlaps);
     $display("invalid_codes = %0d", invalid_codes);
     $display("late_codes = %0d", late_codes);
+    $display("early_codes = %0d", early_codes);
+    $display("short_clock_pulses = %0d", short_clock_pulses);
     $display("enable_low_errors = %0d", enable_low_errors);
     $display("timeouts = %0d", timeouts);
     $finish;
