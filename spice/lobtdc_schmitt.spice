@@ -7,8 +7,6 @@ xrfilt VDD VF VSS sky130_fd_pr__res_high_po_1p41 l=1.2  ; about 0.55 kOhm, so th
 xcfilt1 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; three gates give about 10 pF, so tau is 4.6 to 5.9 ns
 xcfilt2 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcfilt3 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* estimated wire load
-cvf_wire VF VSS 20f
 
 * pull-up stack and feedback
 xp1 X IN VF VF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; low Vt keeps 7 uA at the ss_cold crossing, where VDD - VL is only 0.8 V
