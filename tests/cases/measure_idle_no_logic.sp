@@ -1,9 +1,13 @@
 idle measurement, logic supply missing
-* expected: front_na -, logic_na -, current_na -
+* expected: no figure
 vdda_src vdda 0 1.8
 rfront vdda 0 18Meg
+.csparam window=0.5u
+.csparam tfirst=1.5u
+.csparam tlast=4u
 .control
-tran 10n 2u 0 10n
+stop when time > 1.5u
+tran 10n 4u 0 10n
 .endc
 .include ../../bench/idle_measure.inc
 .end

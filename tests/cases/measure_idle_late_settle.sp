@@ -1,0 +1,15 @@
+idle measurement, logic current steps from 3 uA to 1 uA at 1.2 us
+* expected: front_na 100, logic_na 1000, current_na 1100, settled_us 2.5
+vdda_src vdda 0 1.8
+rfront vdda 0 18Meg
+vdd_src vdd 0 1.8
+glogic vdd 0 cur='time < 1.2u ? 3u : 1u'
+.csparam window=0.5u
+.csparam tfirst=1.5u
+.csparam tlast=4u
+.control
+stop when time > 1.5u
+tran 10n 4u 0 10n
+.endc
+.include ../../bench/idle_measure.inc
+.end
