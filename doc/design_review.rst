@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification, the kit's device and Liberty data, and the locked rows. A second review of the plan added the cases S1 to S4. Each case below was shown by a worked example. No limit was eased.
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification, the kit's device and Liberty data, and the locked rows. A second review of the plan added the cases S1 to S4. The first cut on transistors was then reviewed with its clean-clone CI run and one conversion at tt, and the revised plan for the layout, the crossings, the model and the flow added D1 to D9. Each case below was shown by a worked example. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,48 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - minor
      - The flow bench also reports the logic's energy per conversion from the routed netlist with its parasitics and the activity of one 20 C conversion.
      - The flow bench, not built yet (listed in signoff/pending with this rule).
+   * - D1
+     - CODE and VALID changed on one clock edge, and the conversion bench read CODE at the instant VALID crossed half the supply. A host that samples CODE on the rising edge of VALID can take the old 0x80.
+     - serious
+     - CODE takes the reading's value one cycle before VALID rises and holds it until EN falls. The conversion bench reads CODE one cycle after VALID rises.
+     - ``test_readings`` (readings_code_before_valid, which failed on the earlier RTL), ``test_cosim`` (cosim_code_before_valid), ``conv`` at every corner.
+   * - D2
+     - With EN low, CLK toggled the clock pins of all 117 flops, 29 to 70 uA at 64 C against the 20 nA stretch limit.
+     - minor (stretch row)
+     - A kit clock gate (sky130_fd_sc_hd__dlclkp_4) at the CLK input, enabled by EN. The idle run lasts until its figure has settled.
+     - ``test_reset`` (reset_clock_gate_clean, EN raised and dropped at 32 phases of CLK; a plain AND gate gave 25 short pulses), ``idle`` at 64 C at every corner.
+   * - D3
+     - Energy at tt is 3.52 nJ against 4 nJ. The trigger draws about 1.7 nJ a conversion through its feedback path.
+     - minor (margin)
+     - No change. The trigger's energy against its delay is the first margin to win once the whole specification is built.
+     - ``conv`` energy at tt, ``schmitt`` crowbar figures.
+   * - D4
+     - With the clock gated, the Verilator logic never reached its EN-low state, because it starts every flop at 0 and sees no falling EN. SENSE would be precharged during the ramp and the energy would read about 2.5 nJ and look right.
+     - serious
+     - The cosim wrapper starts the core's EN high, so that the first evaluation clears every flop. The conversion bench gives no figure unless SENSE is below 10 mV and CODE is 0x80 just before EN rises.
+     - ``test_cosim`` (cosim_enable_low_switches and cosim_enable_low_code, which failed with the gate and the earlier wrapper), ``test_measures`` (conv_sense_high_gives_no_figure, conv_code_before_gives_no_figure), ``conv`` at every corner.
+   * - D5
+     - The conversion bench's description still raised EN 10 us after VDDA reached 1.4 V, the case that read -24 instead of -20.
+     - minor
+     - EN rises 10 us after VDDA has settled, as the Ports table says.
+     - ``conv`` as built.
+   * - D6
+     - A crossing case kept as a row had no home that fails CI without rerunning every row.
+     - minor
+     - Supply and temperature cases become rows with ``at`` in signoff/lobtdc.toml, process and passives cases extra corners of signoff/lobtdc_core.toml.
+     - ``make crossings`` record (doc/crossings.md).
+   * - D7
+     - The Ports table both required CODE to be 0x80 whenever VALID is low and CODE to be loaded before VALID.
+     - minor
+     - CODE is 0x80 while EN is low and until it is loaded one cycle before VALID rises.
+     - Logic testbench (invalid_codes counts a CODE that leads VALID by more than one cycle) in ``test_readings``, ``test_count`` and ``test_errors``.
+   * - D8
+     - Logic energy from an RTL VCD would miss every net that synthesis renames and the clock tree adds.
+     - minor
+     - The VCD comes from a gate-level run of the routed netlist. The flow prints the annotated share of nets and fails below 95 %.
+     - The flow bench, not built yet (listed in signoff/pending).
+   * - D9
+     - A model whose C is fitted to the transistors' reference discharge agrees with it by construction.
+     - serious
+     - No model parameter comes from the figure it is compared on. C comes from a charge or AC measurement on SENSE, Ron from the pull-down deck, VL and t_d from the trigger deck.
+     - The model bench, not built yet (listed in signoff/pending).

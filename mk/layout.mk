@@ -5,6 +5,8 @@ LAYOUT_CELLS ?= lobtdc_cap lobtdc_pulldown lobtdc_precharge lobtdc_schmitt
 
 .PHONY: layout
 
+all: layout
+
 # Draw the four leaf cells into build/layout
 layout:
 	@test -f $(MAGIC_RC) || { echo "layout: no Magic set-up at $(MAGIC_RC)"; exit 1; }

@@ -58,11 +58,31 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Logic on transistors too slow.** A transient of the whole synthesised logic (1110 cells) did not finish in 20 minutes. Three causes were found: the model set-up grows faster than the netlist without ngspice's hsa behaviour (which signoff sets), the operating point of the whole logic is slower than a transient from a cold supply, and a 0.1 ns step forced the maximum step. The idle deck uses KLU, starts from zero with uic and lets ngspice choose its step up to 5 ns, and runs in about 9 minutes at one corner.
 
+**CODE and VALID on one edge.** CODE and VALID changed on the same clock edge, so a host sampling CODE on the rising edge of VALID could take the old 0x80. CODE is now loaded one cycle before VALID rises, and the testbench counts a CODE that changes on the edge that raises VALID (one such reading for each whole reading on the earlier RTL).
+
+**Clock gate with a plain AND.** A clock gate built as CLK AND EN gave 25 runt pulses when EN was raised and dropped at 32 phases of CLK (Icarus, ``test_reset``). The gate holds EN in a latch while CLK is high, as the kit's sky130_fd_sc_hd__dlclkp does, and synthesis maps it onto that cell.
+
+**Gated logic never cleared in d_cosim.** With the clock gated, the Verilator logic kept its all-zero start with EN low, because no falling EN and no clock edge reached a flop. PRE_B and PD_REF sat at 0 and the cosim test read CODE 0x00. The cosim wrapper starts the core's EN high and lets it follow the pin from the first evaluation, which gives the clear its falling edge.
+
+## Layout
+
+**Stale cell view broke the GDS.** A second ``make layout`` loaded the .mag saved by the first run, which names generated device cells that were never saved. Magic wrote an empty GDS and the script still reported success. Each cell's .mag is now deleted before the cell is drawn again, and both the script and the make target fail on an empty GDS.
+
+**Lone gate contacts under minimum area.** The kit generator gives every finger a gate contact at each end, and a contact that is not wired is a 0.29 x 0.23 um metal 1 pad, below the metal 1 minimum area (94 errors in KLayout's deck for the pull-down pair, 8 for the precharge switch). The pull-down's pads are grown to 0.29 x 0.31 um, and the precharge switch's lower contacts are joined by a bar.
+
+**Off-centre channel with one gate contact.** With only the top gate contact drawn, the generator moves the channel below the centre of the guard ring, so straps placed from the instance centre hit the gate pads of the Schmitt trigger (126 errors in Magic's rules). The channel centre is now computed with that offset.
+
+**Wire load on the trigger output.** The first drawing of the Schmitt trigger ran the output tracks 0.4 um from IN and VSS and put 5.9 fF on OUT. Wider gaps bring it to 5.2 fF, which is still new load that the schematic did not carry. The trigger's delay at ss_cold rose from 11 ns on the schematic to 13.8 ns on the extracted cell (``schmitt`` at ss_cold).
+
+**Capacitance between the plates of each MIM unit.** Magic's extraction puts 79 fF between the plates of one 30 x 30 um unit on top of the kit's device model, 13.8 pF on SENSE for the array (4.6 %). It cancels in the ratio but lengthens both discharges and the precharge energy. It is kept as extracted, because the sign-off extraction is the judge, and the model takes its C from a measurement on the extracted SENSE node.
+
 ## Benches
 
 **Comparison read as a redirect.** In an ngspice control block, ``>`` inside ``let`` is taken as an output redirect, so the conversion deck lost its code. The deck uses ``gt``.
 
-**Clock power with EN low.** The idle deck measures 56 uA at tt and 64 C (``idle`` at tt, schematic), almost all of it in the logic, because CLK keeps toggling the clock pins of all 117 flops while EN is low. The stretch limit is 20 nA. Gating the logic's clock while EN is low is the first step.
+**Clock power with EN low.** The idle deck measured 56 uA at tt and 64 C (``idle`` at tt, schematic), almost all of it in the logic, because CLK kept toggling the clock pins of all 117 flops while EN was low. With the clock gated by EN it read 1.47 uA, and 0.30 uA once the bench's own clock and enable drivers were moved to a supply of their own, since they stand for the hub. What remains is mostly the clock gate's CLK input toggling, against a stretch limit of 20 nA.
+
+**Conversion bench ended too early when cold.** The conversion bench stopped at EN + 200 us, so a thermistor at -6 C at ss_cold (208 us from EN to VALID) would end with no code. The run length now follows the slowest discharge of both resistors, and that case reads -72 as it should (``conv`` at ss_cold, ``--at tntc=-6``, schematic).
 
 **Enable on a rising supply.** With EN raised 10 us after VDDA passed 1.4 V on a 10 mV/us ramp, the reference discharge saw a rising threshold and the code at 20 C read -24 instead of -20, with VALID high (``conv`` at tt, schematic, ``--at enable_early=1``, with the first trigger sizing). The EN rule now asks for a settled supply, and the conversion deck raises EN 10 us after the ramp ends.
 
