@@ -12,8 +12,8 @@ csense in 0 {csense}
 rsource in target {rfast}
 xdut in out vdd_trig 0 lobtdc_schmitt
 xload out 0 0 vdd_logic vdd_logic buf sky130_fd_sc_hd__buf_2
-* estimated wire loads
-cwire out 0 5f
+* estimated wire loads: the logic's TRIG buffer sits against the trigger's output
+cwire out 0 1f
 cnext buf 0 2f
 
 * untripped state, OUT low

@@ -14,8 +14,8 @@ csense_ref in_ref 0 {csense}
 rdis_ref in_ref 0 {rref}
 xdut_ref in_ref out_ref vdd_ref 0 lobtdc_schmitt
 xload_ref out_ref 0 0 vdd_logic vdd_logic buf_ref sky130_fd_sc_hd__buf_2
-* estimated wire loads
-cwire_ref out_ref 0 5f
+* estimated wire loads: the logic's TRIG buffer sits against the trigger's output
+cwire_ref out_ref 0 1f
 cnext_ref buf_ref 0 2f
 
 * thermistor at 64 C, 300 pF through 19.2 kOhm
@@ -24,7 +24,7 @@ rdis_fast in_fast 0 {rfast}
 xdut_fast in_fast out_fast vdd_fast 0 lobtdc_schmitt
 xload_fast out_fast 0 0 vdd_logic vdd_logic buf_fast sky130_fd_sc_hd__buf_2
 * estimated wire loads
-cwire_fast out_fast 0 5f
+cwire_fast out_fast 0 1f
 cnext_fast buf_fast 0 2f
 
 * high-capacitance case into the first synchroniser flop
@@ -34,7 +34,7 @@ rdis_high in_high 0 {rfast}
 xdut_high in_high out_high vdd_high 0 lobtdc_schmitt
 xload_high 0 out_high 0 0 vdd_logic vdd_logic q_high sky130_fd_sc_hd__dfxtp_1
 * estimated wire load
-cwire_high out_high 0 5f
+cwire_high out_high 0 1f
 
 * rising input for VH, 300 pF charged through 19.2 kOhm
 csense_rise in_rise 0 {csense}
@@ -42,7 +42,7 @@ rchg_rise vdd_rise in_rise {rfast}
 xdut_rise in_rise out_rise vdd_rise 0 lobtdc_schmitt
 xload_rise out_rise 0 0 vdd_logic vdd_logic buf_rise sky130_fd_sc_hd__buf_2
 * estimated wire load
-cwire_rise out_rise 0 5f
+cwire_rise out_rise 0 1f
 
 * start every discharge from a full precharge
 .ic v(in_ref)={vdd} v(in_fast)={vdd} v(in_high)={vdd} v(in_rise)=0

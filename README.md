@@ -64,12 +64,12 @@ make test
 | VDD | supply | logic supply, tied to VDDA at the hub |
 | VSS | ground | |
 | CLK | input | 32 MHz clock |
-| EN | input | a rising edge starts one reading; low clears every flop asynchronously and grounds SENSE through the reference resistor |
+| EN | input | a rising edge starts one reading; low clears every flop asynchronously, stops the logic's clock and grounds SENSE through the reference resistor |
 | SENSE | analog | capacitor node and near end of both external resistors; at most 5 pF outside the IP |
 | NTC | analog | far end of the thermistor; at most 5 pF outside the IP |
 | REF | analog | far end of the 100 kOhm 0.1 % reference resistor; at most 5 pF outside the IP |
-| CODE[7:0] | output | two's complement, 0.5 C per LSB; 0x80 whenever VALID is low or the reading failed |
-| VALID | output | rises with the code of the reading and stays high until EN falls |
+| CODE[7:0] | output | two's complement, 0.5 C per LSB; 0x80 while EN is low and until the reading's value is loaded one cycle before VALID rises, then held until EN falls; 0x80 with VALID high when the reading failed |
+| VALID | output | rises one clock cycle after CODE has taken the reading's value, and stays high until EN falls |
 
 EN must stay low until VDDA has settled at its final value for at least 10 us (and is at least 1.4 V), and VDDA must stay within 2 mV of that value until VALID rises. A reading taken on a rising supply is wrong without any flag: on a 10 mV/us ramp with EN raised 10 us after VDDA passed 1.4 V, a thermistor at 20 C read -24 instead of -20 (``conv`` at tt, schematic, with the first trigger sizing).
 
@@ -77,14 +77,15 @@ EN must stay low until VDDA has settled at its final value for at least 10 us (a
 
 | Step | Switches | Length |
 |---|---|---|
-| EN low | PD_REF on, PRE_B high, PD_NTC off; CODE 0x80, VALID 0 | any |
+| EN low | PD_REF on, PRE_B high, PD_NTC off; logic clock stopped; CODE 0x80, VALID 0 | any |
 | EN synchronised | as above | 2 cycles |
 | precharge | PRE_B low, both pull-downs off, one idle cycle before and after | 512 cycles |
 | reference discharge | PD_REF on, count until the synchronised TRIG rises | N_ref |
 | precharge | as above | 128 cycles |
 | thermistor discharge | PD_NTC on, count | N_ntc |
 | divide | Q = (2 N_ntc + 1) 2^14 / (2 N_ref + 1) | 23 cycles |
-| look up | binary search of the 254 thresholds | 8 cycles |
+| look up | binary search of the 254 thresholds; CODE takes its value on the last step | 8 cycles |
+| publish | VALID rises | 1 cycle |
 | done | front end back to the EN-low state, CODE held, VALID high | until EN falls |
 
 The count N is floor(t / Tclk), with t from the clock edge that turns the pull-down on to the rise of TRIG; the two-cycle latency of the synchroniser is subtracted. A reading fails, and gives CODE 0x80 with VALID high, when the thermistor count is below 8 or saturates at 65535, or when the reference count lies outside 256 to 4095. Codes beyond the table clamp to -127 and +127.
@@ -94,12 +95,15 @@ The count N is floor(t / Tclk), with t from the clock edge that turns the pull-d
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and lobtdc_frontend.spice that wires them; lobtdc_cap.spice is written by tools/cap_array.tcl |
+| layout/ | core.tcl, which draws the four front-end cells in Magic from the kit's device generators (`make layout`) |
 | rtl/ | the logic in SystemVerilog; lobtdc_table.sv is written by tools/table.tcl |
 | bench/ | ngspice testbenches and the logic bench that `signoff` runs |
 | tests/ | Tcl tests run by `make test`; inputs written here are in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| signoff/ | the sign-off configurations (lobtdc.toml for every row, lobtdc_core.toml for the drawn core), the locked limits and the pending list |
+| crossings/ | the configuration of the extra corners that `make crossings` runs outside CI |
+| tools/ | generators of the MIM array netlist, the threshold table and the layout pictures, and the crossings script |
+| doc/ | the design review, the design notes, the crossings record and the layout pictures |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of the machine, which runs the benches at the corners and holds each figure to the specification. It also needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, Tcl 8.6 and the SKY130 kit (sky130_fd_pr and sky130_fd_sc_hd). The logic runs in the whole-circuit deck through d_cosim, built with ngspice's vlnggen script.
+The project needs `signoff`, the sign-off command of the machine, which runs the benches at the corners and holds each figure to the specification. It also needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, Magic, KLayout (which signoff runs for DRC, and whose Python module draws the layout pictures), Tcl 8.6 and the SKY130 kit (sky130_fd_pr and sky130_fd_sc_hd). The logic runs in the whole-circuit deck through d_cosim, built with ngspice's vlnggen script.

@@ -74,6 +74,10 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Wire load on the trigger output.** The first drawing of the Schmitt trigger ran the output tracks 0.4 um from IN and VSS and put 5.9 fF on OUT. Wider gaps bring it to 5.2 fF, which is still new load that the schematic did not carry. The trigger's delay at ss_cold rose from 11 ns on the schematic to 13.8 ns on the extracted cell (``schmitt`` at ss_cold).
 
+**Ratio missed at a crossing on the extracted cells.** With ss transistors, low passives, 1.4 V and -6 C, the ratio at a thermistor of 64 C read 0.314 % against 0.3 % (``ratio`` on the extracted cells, ``make crossings``). Low capacitance makes that discharge the shortest, and the trigger took 13.7 ns to switch there. The drawn cell had added 5.2 fF on OUT, and the floorplan's 60 um route to the logic another 5 fF. The OUT node sets the trigger's regeneration at low supply, so the logic's TRIG input buffer is placed against the trigger's output (10 um of metal 2, 1 fF) and drives the long route itself. The delay at ss_cold fell from 13.8 to 11.7 ns, the ratio at that crossing to 0.268 % and at ss_cold, 1.4 V to 0.244 %. Widening xp2 to 5.5 um would gain about 0.5 ns more, and halving the OUT wiring inside the cell about 1 ns (both from runs of the schematic with the extracted wiring added). The case is kept as the corner ss_rc_low_cold of the drawn-core configuration.
+
+**Trip level high at the skewed corner.** VL/VDD reaches 0.469 at fs, 1.4 V, against the block budget of 0.25 to 0.45, and 0.388 at sf (``make crossings``). VL follows the standard-threshold feedback PMOS xp3 against the low-threshold xp1, whose thresholds do not track across the skewed corners. No row is missed there, because a higher VL only shortens both discharges, so it is listed in signoff/pending.
+
 **Capacitance between the plates of each MIM unit.** Magic's extraction puts 79 fF between the plates of one 30 x 30 um unit on top of the kit's device model, 13.8 pF on SENSE for the array (4.6 %). It cancels in the ratio but lengthens both discharges and the precharge energy. It is kept as extracted, because the sign-off extraction is the judge, and the model takes its C from a measurement on the extracted SENSE node.
 
 ## Benches
