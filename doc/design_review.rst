@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A crossing case kept as a row had no home that fails CI without rerunning every row.
      - minor
      - Supply and temperature cases become rows with ``at`` in signoff/lobtdc.toml, process and passives cases extra corners of signoff/lobtdc_core.toml.
-     - ``make crossings`` record (doc/crossings.md).
+     - ``make crossings`` record (doc/crossings.md). Its one row miss (ratio 0.314 % with ss transistors, low passives, 1.4 V, -6 C) was mended and kept as the corner ss_rc_low_cold of signoff/lobtdc_core.toml.
    * - D7
      - The Ports table both required CODE to be 0x80 whenever VALID is low and CODE to be loaded before VALID.
      - minor

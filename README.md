@@ -20,29 +20,36 @@ lobtdc is a thermistor-to-digital converter IP for SKY130. An external 100 kOhm 
 
 ## Results
 
-Figures come from `signoff run signoff/lobtdc.toml`, as run by `.ci/run` in a clean clone, on the schematic (transistors with estimated wire loads; no block is drawn yet), at the corners tt (1.8 V, 25 C), ss_cold (1.4 V, -6 C, resistors and capacitors high) and ff_hot (1.95 V, 64 C, low).
+Figures come from `bash .ci/run` in a clean clone, which ran `signoff run signoff/lobtdc.toml` and `signoff run signoff/lobtdc_core.toml` at the corners tt (1.8 V, 25 C), ss_cold (1.4 V, -6 C, resistors and capacitors high) and ff_hot (1.95 V, 64 C, low). The four front-end cells are simulated as extracted from their layout (capacitance only), joined by lobtdc_frontend with estimated wire loads between the cells. The kit buffers of the benches and the synthesised logic of the idle deck are the kit's SPICE netlists, and the logic of the conversion deck is the RTL in Verilator.
 
 | Row | Limit | Result | Worst case | Source |
 |---|---|---|---|---|
-| Code error, thermistor at 20 C, typical | at most 1 LSB | 0 LSB (code -20) | tt | conv, schematic |
-| Code error, thermistor at 20 C, every corner | at most 2 LSB | 0 LSB | all three corners | conv, schematic |
-| Enable to first valid code | at most 150 us | 89.9 us | tt (89.7 us at ss_cold, 84.5 us at ff_hot) | conv, schematic |
-| Front-end energy per conversion at 1.8 V | at most 4 nJ | 3.52 nJ | tt (about 1.85 nJ of it in the trigger, from a probe run on the schematic outside sign-off) | conv, schematic |
-| Ratio of discharge times, 27 points of corner, supply and thermistor | at most 0.3 % | 0.232 % | ss_cold, 1.4 V, thermistor 64 C | ratio, schematic |
-| Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.106 % | tt | ratio, schematic |
-| Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.051 % | ss_cold | jitter, schematic |
-| Current with EN low at 64 C (stretch) | at most 20 nA | 69.8 uA, not met | ff_hot (56.5 uA at tt); the front end's share is 6.6 nA at ff_hot | idle, schematic |
+| Code error, thermistor at 20 C, typical | at most 1 LSB | 0 LSB (code -20) | tt | conv, extracted cells |
+| Code error, thermistor at 20 C, every corner | at most 2 LSB | 0 LSB | all three corners | conv, extracted cells |
+| Enable to first valid code | at most 150 us | 92.8 us | tt (92.3 us at ss_cold, 87.6 us at ff_hot) | conv, extracted cells |
+| Front-end energy per conversion at 1.8 V | at most 4 nJ | 3.66 nJ | tt | conv, extracted cells |
+| Ratio of discharge times, 27 points of corner, supply and thermistor | at most 0.3 % | 0.244 % | ss_cold, 1.4 V, thermistor 64 C | ratio, extracted cells (lobtdc.toml) |
+| Ratio of discharge times, drawn core, 36 points | at most 0.3 % | 0.269 % | ss_rc_low_cold (ss, low passives, -6 C), 1.4 V, thermistor 64 C | ratio, extracted cells (lobtdc_core.toml) |
+| Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.101 % | tt | ratio, extracted cells |
+| Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.052 % | ss_cold (0.033 % at tt, 0.030 % at ff_hot) | jitter, extracted trigger |
+| Current with EN low at 64 C (stretch) | at most 20 nA | 303 nA, not met | ff_hot 325 nA, ss_cold 182 nA | idle, extracted cells and the logic's kit cells |
 | Unknown outputs after reset in Icarus | 0 | 0 | | logic, RTL |
+| DRC errors, KLayout and Magic decks, four cells | 0 | 0 | | lobtdc_core.toml, layout |
+| LVS, four cells | match | match | | lobtdc_core.toml, layout |
 | Model against transistors, transfer error | | not built yet | | |
 | Logic bench around the model, routed logic (violations, slack) | | not built yet | | |
 
-The ratio is worst at ss_cold, 1.4 V and a thermistor at 64 C, where the trigger takes about 11 ns to switch, which adds to both discharge times and does not cancel. The idle current is almost all clock power of the logic, which keeps its clock running while EN is low.
+signoff's own table labels the rows of lobtdc.toml "met on the schematic", although each run folder's cells.spice holds the extracted netlists of the four cells. That label is listed in signoff/pending as a tool row.
 
-That run ended SIGNOFF OPEN: every failing row is listed in signoff/pending, which CI prints. Only a run whose last line is SIGNOFF PASS is signed off. The planted fault (a thermistor pull-down entered with a tenth of its width) makes the ratio row fail, as it must.
+The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V). There the trigger takes about 11.7 ns to switch, which adds to both discharge times and does not cancel. The idle current is the front end's leakage (1.4 nA at tt, 6.8 nA at ff_hot) and about 300 nA in the logic, most of it the clock gate's CLK input, which keeps toggling while EN is low. Coming near 20 nA needs the hub to stop CLK while EN is low and to switch off the logic's supply.
+
+Both runs ended with a last line of SIGNOFF OPEN (lobtdc.toml, every open row listed in signoff/pending, which CI prints) and SIGNOFF PASS (lobtdc_core.toml). Only a run whose last line is SIGNOFF PASS is signed off, so lobtdc as a whole is not signed off yet. The two planted faults were caught: an NTC pin wire load entered in picofarads fails the ratio row (-1.9 % at tt, 1.8 V, thermistor -6 C), and a pull-down strap loop that stops one pair short fails LVS. The whole CI run took 54 minutes on 8 cores.
+
+`make crossings` runs the block benches and the ratio bench outside CI at 15 crossings of process, supply, temperature and passives, and writes doc/crossings.md. On the extracted cells the ratio row holds at all 30 points (worst 0.268 % with ss transistors, low passives, 1.4 V and -6 C), and 30 mismatch samples at tt give at most 0.101 % (thermistor 64 C) and 0.020 % (-6 C). The trigger misses its block budgets for delay, crowbar current and trip shift at most crossings, as at the locked corners, and its VL/VDD reaches 0.470 at fs, above the budget of 0.45.
 
 ## Quick start
 
-On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, with ngspice, Verilator, Icarus Verilog, Yosys and the `signoff` command), run one conversion at the typical corner, which prints the code for a thermistor at 20 C:
+On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, with ngspice, Verilator, Icarus Verilog, Yosys, Magic, KLayout and the `signoff` command), run one conversion at the typical corner, which prints the code for a thermistor at 20 C:
 
 ```
 make demo
@@ -90,7 +97,26 @@ EN must stay low until VDDA has settled at its final value for at least 10 us (a
 
 The count N is floor(t / Tclk), with t from the clock edge that turns the pull-down on to the rise of TRIG; the two-cycle latency of the synchroniser is subtracted. A reading fails, and gives CODE 0x80 with VALID high, when the thermistor count is below 8 or saturates at 65535, or when the reference count lies outside 256 to 4095. Codes beyond the table clamp to -127 and +127.
 
-## Layout of the project
+## Layout
+
+The four front-end cells are drawn by layout/core.tcl in Magic from the kit's device generators (`make layout` writes build/layout/CELL.gds). The pull-down pair is one row of 94 fingers, interdigitated as a dummy, (NTC NTC REF REF) x 23 and a dummy, with every source shared by one finger of each switch. Each cell has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and every bench simulates its extracted netlist (capacitance only, so the resistance of the pull-downs' drain straps is not simulated).
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| lobtdc_cap | 357.4 x 502.7 | 179,660 |
+| lobtdc_schmitt | 65.8 x 33.2 | 2,188 |
+| lobtdc_pulldown | 53.6 x 9.9 | 531 |
+| lobtdc_precharge | 9.4 x 8.2 | 77 |
+
+Areas are the figures of `signoff run signoff/lobtdc_core.toml`. The pictures below are written by `make layout-picture` (tools/layout_picture.py).
+
+![MIM capacitor array](doc/layout_array.png)
+
+![Schmitt trigger, pull-down pair and precharge switch](doc/layout_cells.png)
+
+Place the logic's TRIG input buffer against the trigger's OUT pin, because the OUT node sets the trigger's regeneration at low supply. Each 5 fF on OUT costs about 3 ns of delay at ss and 1.4 V, and about 0.045 % of ratio with the thermistor at 64 C.
+
+## Files
 
 | Folder | Contents |
 |---|---|

@@ -91,3 +91,5 @@ Each entry records a design failure met while building lobtdc, its cause and its
 **Enable on a rising supply.** With EN raised 10 us after VDDA passed 1.4 V on a 10 mV/us ramp, the reference discharge saw a rising threshold and the code at 20 C read -24 instead of -20, with VALID high (``conv`` at tt, schematic, ``--at enable_early=1``, with the first trigger sizing). The EN rule now asks for a settled supply, and the conversion deck raises EN 10 us after the ramp ends.
 
 **Ratio step too coarse.** With a 20 ns maximum step the ratio errors at the 64 C point scattered by up to 0.1 % between supplies. A 1 ns step agrees with a 0.5 ns step within 0.01 % and is used.
+
+**Planted fault lost with the layout.** The first planted circuit fault entered the thermistor pull-down with a tenth of its width in the schematic alone. Once the benches simulate the extracted cells, such a patch changes no simulated netlist and only breaks the layout's match. The circuit fault now sits in lobtdc_frontend, which stays a schematic (the NTC pin's wire load entered in picofarads), and the layout fault is a drawing slip that LVS catches.
