@@ -18,7 +18,10 @@ while bit < 8
 end
 
 * read CODE one cycle after VALID rises, as a host would
+* A find past the end of the run would fail and keep the last bit's value, so
+* such a run gives no figure.
 let t_code = t_val + cycle
+let t_end = time[length(time) - 1]
 let code = 0
 let bit = 0
 while bit < 8
@@ -32,16 +35,20 @@ let code = code - 256 * (code ge 128)
 let sense_before_mv = sense_before * 1e3
 echo "sense_before_mv = $&sense_before_mv"
 echo "code_before = $&code_before"
-if sense_before_mv lt 10 and code_before eq 128
-  let expected = floor(2 * tthermistor - 60 + 0.5)
-  let code_error_lsb = abs(code - expected)
-  let t_valid_us = (t_val - t_en) * 1e6
-  let energy_nj = -charge * vsupply * 1e9
-  echo "code = $&code"
-  echo "code_error_lsb = $&code_error_lsb"
-  echo "t_valid_us = $&t_valid_us"
-  echo "energy_nj = $&energy_nj"
+if t_code gt t_end
+  echo "conv: the run ended before CODE could be read"
 else
-  echo "conv: the logic was not in its EN-low state before EN rose"
+  if sense_before_mv lt 10 and code_before eq 128
+    let expected = floor(2 * tthermistor - 60 + 0.5)
+    let code_error_lsb = abs(code - expected)
+    let t_valid_us = (t_val - t_en) * 1e6
+    let energy_nj = -charge * vsupply * 1e9
+    echo "code = $&code"
+    echo "code_error_lsb = $&code_error_lsb"
+    echo "t_valid_us = $&t_valid_us"
+    echo "energy_nj = $&energy_nj"
+  else
+    echo "conv: the logic was not in its EN-low state before EN rose"
+  end
 end
 .endc

@@ -41,6 +41,8 @@ set plus [measure measure_conv_plus23.sp]
 check conv_code_plus23 {[near $plus code 23 0] && [near $plus code_error_lsb 43 0]}
 set invalid [measure measure_conv_no_valid.sp]
 check conv_no_valid_gives_no_figure {![dict exists $invalid t_valid_us] && ![dict exists $invalid energy_nj]}
+set short [measure measure_conv_ends_at_valid.sp]
+check conv_run_ending_at_valid_gives_no_figure {[dict exists $short code_before] && ![dict exists $short code_error_lsb]}
 set senseHigh [measure measure_conv_sense_high.sp]
 check conv_sense_high_gives_no_figure {[near $senseHigh sense_before_mv 20 0.01] && ![dict exists $senseHigh code_error_lsb]}
 set codeBefore [measure measure_conv_code_before.sp]
