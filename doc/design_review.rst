@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A model that takes C from the MIM array alone is 0.69 to 0.88 % faster than the transistors.
      - serious
      - The model's C is the whole loaded SENSE capacitance, measured on the front end with its pin loads.
-     - The model bench, not built yet (listed in signoff/pending).
+     - ``model`` bench at every corner, which prints c_pf beside c_mim_pf. On the extracted cells the loaded C is 7 to 9 % above the 165 MIM units alone (324.2 against 300.0 pF at tt), more than the plan's estimate, because the array's own wiring adds 13.8 pF and the SENSE and idle NTC pins 5 pF each. The agreement row holds within 0.01 % at every corner.
    * - R8
      - The idle figure left out the logic, which d_cosim runs with no supply current.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A shorted thermistor read as 93.5 C with VALID high, the counter saturated above the table's end, CODE read 0 while EN was low.
      - minor
      - CODE 0x80 for fewer than 8 or saturated thermistor counts and for reference counts outside 256 to 4095, and whenever VALID is low.
-     - ``test_errors`` (thermistor counts 0, 7, 8, 65534, 65535, reference counts 255, 256, 4095, 4096).
+     - ``test_errors`` (thermistor counts 0, 7, 8, 65534, 65535, reference counts 255, 256, 4095, 4096), and the ``logic`` bench around the model, which reaches the same counts through resistances.
    * - R10
      - Ratio shares were taken at the typical corner, and the precharge switch's leakage was missing.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A transfer error judged after an offset fitted at each corner hides a constant table shift that the product cannot remove.
      - serious
      - The transfer error is computed from the raw CODE, with the wake-up reference discharge as the only calibration. An offset-fitted figure is printed for information only.
-     - The model bench, not built yet (listed in signoff/pending with this rule).
+     - ``model`` bench at every corner: transfer_error_c from the raw CODE over 1,401 thermistor temperatures, transfer_error_offset_fitted_c beside it for information.
    * - S3
      - The jitter estimate linearises the trigger about a fresh DC solution, which may be the tripped state.
      - serious
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The Ports table both required CODE to be 0x80 whenever VALID is low and CODE to be loaded before VALID.
      - minor
      - CODE is 0x80 while EN is low and until it is loaded one cycle before VALID rises.
-     - Logic testbench (invalid_codes counts a CODE that leads VALID by more than one cycle) in ``test_readings``, ``test_count`` and ``test_errors``.
+     - Logic testbench (invalid_codes counts a CODE that leads VALID by more than one cycle) in ``test_readings``, ``test_count`` and ``test_errors``, and the ``logic`` bench around the model, which checks CODE against VALID every cycle.
    * - D8
      - Logic energy from an RTL VCD would miss every net that synthesis renames and the clock tree adds.
      - minor
@@ -126,4 +126,4 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A model whose C is fitted to the transistors' reference discharge agrees with it by construction.
      - serious
      - No model parameter comes from the figure it is compared on. C comes from a charge or AC measurement on SENSE, Ron from the pull-down deck, VL and t_d from the trigger deck.
-     - The model bench, not built yet (listed in signoff/pending).
+     - ``model`` bench at every corner, and the planted fault precharge_leakage_slip (a precharge switch drawn at minimum length in regular Vt), whose leakage the model has no term for, which fails model_agreement at ff_hot (0.61 %).
