@@ -1,0 +1,30 @@
+# lobtdc logic for the stock OpenROAD flow
+
+export DESIGN_NAME = lobtdc_logic
+export PLATFORM = sky130hd
+
+# Sources, with LOBTDC_ROOT and LOGIC_RTL set by flow/flow.tcl
+export VERILOG_FILES = $(addprefix $(LOBTDC_ROOT)/,$(LOGIC_RTL))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(LOBTDC_ROOT)/flow/constraint.sdc
+
+# Let the threshold table through, which synthesis maps to gates as a ROM
+export SYNTH_MEMORY_MAX_BITS = 8192
+
+# Timing corners
+LOBTDC_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LOBTDC_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LOBTDC_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.5
+export FASTROUTE_TCL = $(LOBTDC_ROOT)/flow/fastroute.tcl
+
+# Port budgets follow the clock tree, so the SDC is read again once the tree exists
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(LOBTDC_ROOT)/flow/post_cts.tcl
+export LOBTDC_SDC_FILE = $(SDC_FILE)
