@@ -56,39 +56,26 @@ let vnoise = $vlow + 2e-3
 set vnoise_value = "$&vnoise"
 alter vtarget dc = $vnoise_value
 op
-let outlow = ($vlow gt 0) and (v(out) lt $vdd_value/4)
-set outlow_value = "$&outlow"
+set point_plot = $curplot
 let vout = v(out)
 echo "noise point: IN $vnoise_value V, OUT $&vout V, VL $vl_value V"
 
-if $outlow_value eq 0
-  echo "error: no untripped operating point with OUT low above VL, so no jitter figure"
-else
-  * take the low-frequency gain from IN to OUT
-  ac lin 1 100 100
-  let gain = mag(v(out))
-  set gain_value = "$&gain"
+* take the low-frequency gain from IN to OUT
+ac lin 1 100 100
+set gain_plot = $curplot
 
-  * Integrate from 1 kHz, because slower noise is common to the reference and
-  * thermistor discharges, which lie within about 130 us, and cancels in the ratio.
-  * Stop at 10 GHz, far above the output pole, where the integral has converged.
-  * The band includes the kT/C of the 300 pF through the source resistor (pole near 28 kHz).
-  noise v(out) vtarget dec 20 1k 10g
-  let noise_in = onoise_total/$gain_value
-  set noise_value = "$&noise_in"
+* Integrate from 1 kHz, because slower noise is common to the reference and
+* thermistor discharges, which lie within about 130 us, and cancels in the ratio.
+* Stop at 10 GHz, far above the output pole, where the integral has converged.
+* The band includes the kT/C of the 300 pF through the source resistor (pole near 28 kHz).
+noise v(out) vtarget dec 20 1k 10g
+set noise_plot = $curplot
 
-  * Check that the poly filter resistor makes noise, about the 20 uV kT/C of 10 pF on the rail.
-  noise v(xdut.vf) vtarget dec 20 1k 10g
-  let rail_noise_uv = onoise_total*1e6
-
-  let noise_uv = $noise_value*1e6
-  let tau = @rsource[resistance]*@csense[capacitance]
-  let slope_v_per_us = $vl_value/tau*1e-6
-  let t_discharge_us = tau*ln($vdd_value/$vl_value)*1e6
-  let sigma_us = noise_uv*1e-6/slope_v_per_us
-  let jitter_pct = 100*sigma_us/t_discharge_us
-  echo "jitter_pct is an estimate from .noise at the untripped point, divided by the 64 C slope"
-  print noise_uv rail_noise_uv slope_v_per_us t_discharge_us jitter_pct
-end
+* Check that the poly filter resistor makes noise, about the 20 uV kT/C of 10 pF on the rail.
+noise v(xdut.vf) vtarget dec 20 1k 10g
+set rail_plot = $curplot
 .endc
+
+* jitter from the input-referred noise and the 64 C slope
+.include $ROOT/bench/jitter_measure.inc
 .end

@@ -41,26 +41,20 @@ xcap_meas cap_meas 0 lobtdc_cap
 .options reltol=1e-5 vntol=1e-9 abstol=1e-15 gmin=1e-15
 
 .control
+* Solve the off leakage at the operating point
 op
+set leakage_plot = $curplot
 
-* Take the worst leakage into SENSE
-let leak_low = i(vsense_low) * 1e9
-let leak_mid = i(vsense_mid) * 1e9
-let leak_top = i(vsense_top) * 1e9
-let leak_most = (leak_low + leak_mid + abs(leak_low - leak_mid)) / 2
-let ileak_off_na = (leak_most + leak_top + abs(leak_most - leak_top)) / 2
-print ileak_off_na
-
-* Measure the array at 1 kHz
+* Drive the array at 1 kHz
 ac lin 1 1k 1k
-let cap_pf = abs(imag(i(vcap_meas))) / (2 * pi * 1e3) * 1e12
-print cap_pf
+set capacitance_plot = $curplot
 
 * Settle from VL for 4 us
 save sense vdd
 tran 2n 4.01u
-let last = length(time) - 1
-let settle_ppm = (v(vdd)[last] - v(sense)[last]) / v(vdd)[last] * 1e6
-print settle_ppm
+set settling_plot = $curplot
 .endc
+
+* worst leakage, array capacitance and settling
+.include $ROOT/bench/precharge_measure.inc
 .end

@@ -61,4 +61,60 @@ check idle_never_settles_gives_no_figure {![dict exists $rising current_na]}
 set missing [measure measure_idle_no_logic.sp]
 check idle_missing_supply_gives_no_figure {![dict exists $missing current_na]}
 
+# Precharge leakage, array capacitance and settling, each switch leakiest in turn
+set lowWorst [measure measure_precharge_low_worst.sp]
+check precharge_low_worst {[near $lowWorst ileak_off_na 3 0.001] && [near $lowWorst cap_pf 313 0.01]
+    && [near $lowWorst settle_ppm 5 0.01]}
+set topWorst [measure measure_precharge_top_worst.sp]
+check precharge_top_worst {[near $topWorst ileak_off_na 3 0.001] && [near $topWorst cap_pf 150 0.01]
+    && [near $topWorst settle_ppm -2 0.01]}
+set midWorst [measure measure_precharge_mid_worst.sp]
+check precharge_mid_worst_outward_ignored {[near $midWorst ileak_off_na 3 0.001]}
+set noTop [measure measure_precharge_no_top.sp]
+check precharge_missing_switch_gives_no_figure {![dict exists $noTop ileak_off_na] && [near $noTop cap_pf 313 0.01]}
+set opOnly [measure measure_precharge_op_only.sp]
+check precharge_missing_analyses_give_no_figure {[near $opOnly ileak_off_na 3 0.001]
+    && ![dict exists $opOnly cap_pf] && ![dict exists $opOnly settle_ppm]}
+
+# Trigger jitter from kT/C noise through a gain of 10
+set untripped [measure measure_jitter_untripped.sp]
+check jitter_noise {[near $untripped noise_uv 3.67359 0.005] && [near $untripped rail_noise_uv 20.3518 0.02]}
+check jitter_slope_and_time {[near $untripped slope_v_per_us 0.121528 0.00001]
+    && [near $untripped t_discharge_us 5.44010 0.0001]}
+check jitter_pct {[near $untripped jitter_pct 5.55659e-4 1e-6]}
+set tripped [measure measure_jitter_tripped.sp]
+check jitter_tripped_gives_no_figure {![dict exists $tripped jitter_pct] && ![dict exists $tripped noise_uv]}
+set noPoint [measure measure_jitter_no_point.sp]
+check jitter_no_point_gives_no_figure {![dict exists $noPoint jitter_pct]}
+set noRail [measure measure_jitter_no_rail.sp]
+check jitter_missing_rail_noise_gives_no_figure {![dict exists $noRail rail_noise_uv] && ![dict exists $noRail jitter_pct]}
+
+# Pull-down on-resistance, each switch leakier in turn at each drain level
+set ntcLeakier [measure measure_pulldown_ntc_leakier.sp]
+check pulldown_ron {[near $ntcLeakier ron_ntc_ohm 4 0.0001] && [near $ntcLeakier ron_ref_ohm 6 0.0001]}
+check pulldown_ntc_leakier {[near $ntcLeakier ileak_0p5_na 2 0.001] && [near $ntcLeakier ileak_0p9_na 4 0.001]
+    && [near $ntcLeakier ileak_1p95_na 6 0.001]}
+set refLeakier [measure measure_pulldown_ref_leakier.sp]
+check pulldown_ref_leakier {[near $refLeakier ileak_0p5_na 2 0.001] && [near $refLeakier ileak_0p9_na 4 0.001]
+    && [near $refLeakier ileak_1p95_na 6 0.001] && [near $refLeakier ron_ntc_ohm 5 0.0001]}
+set noRef [measure measure_pulldown_no_1p95_ref.sp]
+check pulldown_missing_switch_gives_no_figure {![dict exists $noRef ileak_1p95_na] && [near $noRef ron_ref_ohm 6 0.0001]}
+
+# Trigger levels, delays, crowbar and filter from known slopes and edges
+set known [measure measure_schmitt_known.sp]
+check schmitt_levels {[near $known vl_ratio 0.388889 0.000002] && [near $known vl_ratio_fast 0.388333 0.000002]
+    && [near $known vh_ratio 0.4 0.000002] && [near $known trip_diff_mv -1 0.001]}
+check schmitt_delays {[near $known delay_ns 5 0.01] && [near $known delay_high_ns 6 0.01]}
+check schmitt_crowbar {[near $known crowbar_peak_ua 40 0.01] && [near $known trip_current_ua 25 0.01]
+    && [near $known crowbar_nj 0.99 0.0005]}
+check schmitt_filter {[near $known filter_tau_ns 5 0.001]}
+set neverTrips [measure measure_schmitt_fast_never_trips.sp]
+check schmitt_no_crossing_gives_no_figure {![dict exists $neverTrips vl_ratio_fast] && ![dict exists $neverTrips delay_ns]
+    && ![dict exists $neverTrips trip_diff_mv] && [near $neverTrips filter_tau_ns 5 0.001]}
+set aboveLevel [measure measure_schmitt_fast_above_level.sp]
+check schmitt_input_above_level_gives_no_figure {![dict exists $aboveLevel delay_ns]
+    && ![dict exists $aboveLevel trip_current_ua]}
+set noRailAc [measure measure_schmitt_no_rail.sp]
+check schmitt_missing_rail_analysis_gives_no_figure {![dict exists $noRailAc filter_tau_ns] && [near $noRailAc vl_ratio 0.388889 0.000002]}
+
 finish
