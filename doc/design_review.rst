@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - Nothing reports the logic's energy per conversion from the routed design.
      - minor
      - The flow bench also reports the logic's energy per conversion from the routed netlist with its parasitics and the activity of one 20 C conversion.
-     - The flow bench, not built yet (listed in signoff/pending with this rule).
+     - ``flow`` bench: logic_energy_nj from a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics at the typical Liberty corner.
    * - D1
      - CODE and VALID changed on one clock edge, and the conversion bench read CODE at the instant VALID crossed half the supply. A host that samples CODE on the rising edge of VALID can take the old 0x80.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - Logic energy from an RTL VCD would miss every net that synthesis renames and the clock tree adds.
      - minor
      - The VCD comes from a gate-level run of the routed netlist. The flow prints the annotated share of nets and fails below 95 %.
-     - The flow bench, not built yet (listed in signoff/pending).
+     - ``flow`` bench, which prints annotated_pct (99.98 % of pins, the rest antenna diodes) and fails below 95 %.
    * - D9
      - A model whose C is fitted to the transistors' reference discharge agrees with it by construction.
      - serious

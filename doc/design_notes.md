@@ -93,3 +93,23 @@ Each entry records a design failure met while building lobtdc, its cause and its
 **Ratio step too coarse.** With a 20 ns maximum step the ratio errors at the 64 C point scattered by up to 0.1 % between supplies. A 1 ns step agrees with a 0.5 ns step within 0.01 % and is used.
 
 **Planted fault lost with the layout.** The first planted circuit fault entered the thermistor pull-down with a tenth of its width in the schematic alone. Once the benches simulate the extracted cells, such a patch changes no simulated netlist and only breaks the layout's match. The circuit fault now sits in lobtdc_frontend, which stays a schematic (the NTC pin's wire load entered in picofarads), and the layout fault is a drawing slip that LVS catches.
+
+## Model
+
+**C counted the idle REF pin.** The first charge measurement on SENSE, with every switch off, counted the REF pin's 5 pF through the reference resistor, and C came out about 1.6 % above what the reference discharge sees, because the pull-down holds REF at VSS during that discharge. The ``model`` bench now measures the charge that enters SENSE apart from the current in the reference resistor's branch, and the agreement is within 0.01 % at every corner (``model`` at tt, ss_cold and ff_hot, extracted cells).
+
+**Trip level and delay in one figure.** The trigger deck takes its trip level where the following buffer switches, so its VL at the reference slope already holds the trigger's delay. The ``model`` bench separates the two from the trip levels at the reference and 64 C slopes, and adds the PD_REF driver's delay, which the transistors' reference time includes. The split moves the agreement by less than 0.03 %.
+
+## Logic bench and flow
+
+**String case in Icarus.** Icarus 13 mis-ran a case statement on strings in the logic bench, printed "VVP ERROR" and carried on. The bench uses if chains, and ``bench/logic.tcl`` treats any simulator error line as a broken run.
+
+**Threshold table as a ROM.** The stock flow's synthesis read the generated threshold table as a ROM and stopped at its memory limit. SYNTH_MEMORY_MAX_BITS is raised to 8192, and the table is mapped to gates.
+
+**Untimed synchroniser inputs.** With no input delay on EN and TRIG, OpenSTA left the clock gate's latch input and the first TRIG synchroniser flop untimed. Both inputs get a zero input delay, a 5 ns bound on wire and buffer delay, and no hold check.
+
+**Routing congestion on the lower metals.** At the stock layer adjustments the first detailed routing pass had about 1,500 violations, mostly metal 1 shorts. Derating metal 1 by 0.5 and metal 2 by 0.4 for global routing, at 30 % core utilisation, routes with no violation in about 3 minutes on 4 cores.
+
+## Block decks
+
+**A missing analysis read another's vectors.** When the trigger and precharge decks' arithmetic moved into measure includes, a precharge run with the operating point alone printed cap_pf = 0, because a vector of the same name was found in another plot. Each include now opens an empty plot first and names the plot of each analysis, so a missing analysis gives no figure.
