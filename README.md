@@ -32,24 +32,34 @@ Figures come from `bash .ci/run` in a clean clone, which ran `signoff run signof
 | Ratio of discharge times, drawn core, 36 points | at most 0.3 % | 0.269 % | ss_rc_low_cold (ss, low passives, -6 C), 1.4 V, thermistor 64 C | ratio, extracted cells (lobtdc_core.toml) |
 | Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.101 % | tt | ratio, extracted cells |
 | Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.052 % | ss_cold (0.033 % at tt, 0.030 % at ff_hot) | jitter, extracted trigger |
+| Model against transistors, raw reference discharge time | at most 0.5 % | MODEL_AGREEMENT | MODEL_AGREEMENT_WHERE | model, extracted cells |
+| Transfer error -6 to 64 C from the raw CODE, quantisation included | at most 1 C (stretch 0.5 C) | TRANSFER_ERROR | TRANSFER_ERROR_WHERE | model with the RTL in Icarus |
 | Current with EN low at 64 C (stretch) | at most 20 nA | 303 nA, not met | ff_hot 325 nA, ss_cold 182 nA | idle, extracted cells and the logic's kit cells |
+| Logic bench around the model: failures | 0 | 0 of LOGIC_CASES cases | | logic, RTL and model in Icarus |
 | Unknown outputs after reset in Icarus | 0 | 0 | | logic, RTL |
+| Routed logic: routing DRC and antenna violations | 0 | FLOW_VIOLATIONS | | flow, ORFS sky130hd |
+| Routed logic: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | SETUP_SLACK | SETUP_WHERE | flow, ORFS sky130hd |
+| Routed logic: worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | HOLD_SLACK | HOLD_WHERE | flow, ORFS sky130hd |
 | DRC errors, KLayout and Magic decks, four cells | 0 | 0 | | lobtdc_core.toml, layout |
 | LVS, four cells | match | match | | lobtdc_core.toml, layout |
-| Model against transistors, transfer error | | not built yet | | |
-| Logic bench around the model, routed logic (violations, slack) | | not built yet | | |
+
+The energy of one reading at 20 C and 1.8 V splits into FRONT_ENERGY drawn by the front end from VDDA (``conv`` at tt, extracted cells) and LOGIC_ENERGY drawn by the logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, ANNOTATED of the pins annotated). Half of the logic's share is its clock, because about 118 flops are clocked through the whole reading.
+
+The routed logic is timed with a 32 MHz clock on CLK (0.2 ns setup and 0.05 ns hold uncertainty), a derate of 0.95 early and 1.05 late on cells and nets, every input driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. Outputs have 4.0 ns of external delay for setup and -0.5 ns for hold, counted from the mean clock arrival at the registers, which stands for a host that captures CODE and VALID on CLK with 2 ns setup, 0.5 ns hold and up to 2 ns of wire. EN and TRIG are asynchronous and enter two-flop synchronisers (EN also the clock gate's latch), so they have a 5 ns bound on their wire and buffer delay and no hold check. The flow (flow/config.mk, flow/constraint.sdc) uses the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty as its slow and fast corners.
 
 signoff's own table labels the rows of lobtdc.toml "met on the schematic", although each run folder's cells.spice holds the extracted netlists of the four cells. That label is listed in signoff/pending as a tool row.
 
 The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V). There the trigger takes about 11.7 ns to switch, which adds to both discharge times and does not cancel. The idle current is the front end's leakage (1.4 nA at tt, 6.8 nA at ff_hot) and about 300 nA in the logic, most of it the clock gate's CLK input, which keeps toggling while EN is low. Coming near 20 nA needs the hub to stop CLK while EN is low and to switch off the logic's supply.
 
-Both runs ended with a last line of SIGNOFF OPEN (lobtdc.toml, every open row listed in signoff/pending, which CI prints) and SIGNOFF PASS (lobtdc_core.toml). Only a run whose last line is SIGNOFF PASS is signed off, so lobtdc as a whole is not signed off yet. The two planted faults were caught: an NTC pin wire load entered in picofarads fails the ratio row (-1.9 % at tt, 1.8 V, thermistor -6 C), and a pull-down strap loop that stops one pair short fails LVS. The whole CI run took 54 minutes on 8 cores.
+Both runs ended with a last line of SIGNOFF_LAST_LINES. Only a run whose last line is SIGNOFF PASS is signed off. FAULTS_TEXT The whole CI run took CI_TIME on 8 cores.
 
 `make crossings` runs the block benches and the ratio bench outside CI at 15 crossings of process, supply, temperature and passives, and writes doc/crossings.md. On the extracted cells the ratio row holds at all 30 points (worst 0.268 % with ss transistors, low passives, 1.4 V and -6 C), and 30 mismatch samples at tt give at most 0.101 % (thermistor 64 C) and 0.020 % (-6 C). The trigger misses its block budgets for delay, crowbar current and trip shift at most crossings, as at the locked corners, and its VL/VDD reaches 0.470 at fs, above the budget of 0.45.
 
+The datasheet (doc/datasheet.md) gives the ports, the operation, the electrical characteristics over the corners, the transfer curve, the layout and the integration rules.
+
 ## Quick start
 
-On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, with ngspice, Verilator, Icarus Verilog, Yosys, Magic, KLayout and the `signoff` command), run one conversion at the typical corner, which prints the code for a thermistor at 20 C:
+On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME`, and the tools listed at the end), run one conversion at the typical corner, which prints the code for a thermistor at 20 C:
 
 ```
 make demo
@@ -61,60 +71,7 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` does what CI does: it installs the packages, builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/.
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| VDDA | supply | front-end supply, 1.4 to 1.95 V |
-| VDD | supply | logic supply, tied to VDDA at the hub |
-| VSS | ground | |
-| CLK | input | 32 MHz clock |
-| EN | input | a rising edge starts one reading; low clears every flop asynchronously, stops the logic's clock and grounds SENSE through the reference resistor |
-| SENSE | analog | capacitor node and near end of both external resistors; at most 5 pF outside the IP |
-| NTC | analog | far end of the thermistor; at most 5 pF outside the IP |
-| REF | analog | far end of the 100 kOhm 0.1 % reference resistor; at most 5 pF outside the IP |
-| CODE[7:0] | output | two's complement, 0.5 C per LSB; 0x80 while EN is low and until the reading's value is loaded one cycle before VALID rises, then held until EN falls; 0x80 with VALID high when the reading failed |
-| VALID | output | rises one clock cycle after CODE has taken the reading's value, and stays high until EN falls |
-
-EN must stay low until VDDA has settled at its final value for at least 10 us (and is at least 1.4 V), and VDDA must stay within 2 mV of that value until VALID rises. A reading taken on a rising supply is wrong without any flag: on a 10 mV/us ramp with EN raised 10 us after VDDA passed 1.4 V, a thermistor at 20 C read -24 instead of -20 (``conv`` at tt, schematic, with the first trigger sizing).
-
-## Operation
-
-| Step | Switches | Length |
-|---|---|---|
-| EN low | PD_REF on, PRE_B high, PD_NTC off; logic clock stopped; CODE 0x80, VALID 0 | any |
-| EN synchronised | as above | 2 cycles |
-| precharge | PRE_B low, both pull-downs off, one idle cycle before and after | 512 cycles |
-| reference discharge | PD_REF on, count until the synchronised TRIG rises | N_ref |
-| precharge | as above | 128 cycles |
-| thermistor discharge | PD_NTC on, count | N_ntc |
-| divide | Q = (2 N_ntc + 1) 2^14 / (2 N_ref + 1) | 23 cycles |
-| look up | binary search of the 254 thresholds; CODE takes its value on the last step | 8 cycles |
-| publish | VALID rises | 1 cycle |
-| done | front end back to the EN-low state, CODE held, VALID high | until EN falls |
-
-The count N is floor(t / Tclk), with t from the clock edge that turns the pull-down on to the rise of TRIG; the two-cycle latency of the synchroniser is subtracted. A reading fails, and gives CODE 0x80 with VALID high, when the thermistor count is below 8 or saturates at 65535, or when the reference count lies outside 256 to 4095. Codes beyond the table clamp to -127 and +127.
-
-## Layout
-
-The four front-end cells are drawn by layout/core.tcl in Magic from the kit's device generators (`make layout` writes build/layout/CELL.gds). The pull-down pair is one row of 94 fingers, interdigitated as a dummy, (NTC NTC REF REF) x 23 and a dummy, with every source shared by one finger of each switch. Each cell has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS, and every bench simulates its extracted netlist (capacitance only, so the resistance of the pull-downs' drain straps is not simulated).
-
-| Cell | Size (um) | Area (um2) |
-|---|---|---|
-| lobtdc_cap | 357.4 x 502.7 | 179,660 |
-| lobtdc_schmitt | 65.8 x 33.2 | 2,188 |
-| lobtdc_pulldown | 53.6 x 9.9 | 531 |
-| lobtdc_precharge | 9.4 x 8.2 | 77 |
-
-Areas are the figures of `signoff run signoff/lobtdc_core.toml`. The pictures below are written by `make layout-picture` (tools/layout_picture.py).
-
-![MIM capacitor array](doc/layout_array.png)
-
-![Schmitt trigger, pull-down pair and precharge switch](doc/layout_cells.png)
-
-Place the logic's TRIG input buffer against the trigger's OUT pin, because the OUT node sets the trigger's regeneration at low supply. Each 5 fF on OUT costs about 3 ns of delay at ss and 1.4 V, and about 0.045 % of ratio with the thermistor at 64 C.
+`bash .ci/run` does what CI does: it installs the packages, builds everything from source, runs the tests, runs `signoff run` on every configuration in signoff/ and draws the datasheet plots from that run (`make plots`). `make flow` takes the logic through the OpenROAD flow alone.
 
 ## Files
 
@@ -123,13 +80,15 @@ Place the logic's TRIG input buffer against the trigger's OUT pin, because the O
 | spice/ | one hand-written subcircuit a block, and lobtdc_frontend.spice that wires them; lobtdc_cap.spice is written by tools/cap_array.tcl |
 | layout/ | core.tcl, which draws the four front-end cells in Magic from the kit's device generators (`make layout`) |
 | rtl/ | the logic in SystemVerilog; lobtdc_table.sv is written by tools/table.tcl |
-| bench/ | ngspice testbenches and the logic bench that `signoff` runs |
+| bench/ | ngspice testbenches, the model bench and the logic bench that `signoff` runs |
+| model/ | the real-number model of the front end in SystemVerilog |
+| flow/ | the logic's configuration and constraints for the OpenROAD flow, and the script that runs it and reports slack, violations and energy |
 | tests/ | Tcl tests run by `make test`; inputs written here are in tests/cases/ |
 | signoff/ | the sign-off configurations (lobtdc.toml for every row, lobtdc_core.toml for the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the extra corners that `make crossings` runs outside CI |
-| tools/ | generators of the MIM array netlist, the threshold table and the layout pictures, and the crossings script |
-| doc/ | the design review, the design notes, the crossings record and the layout pictures |
+| tools/ | generators of the MIM array netlist, the threshold table, the layout pictures and the datasheet plots, and the crossings script |
+| doc/ | the datasheet and its plots, the design review, the design notes and the crossings record |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of the machine, which runs the benches at the corners and holds each figure to the specification. It also needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, Magic, KLayout (which signoff runs for DRC, and whose Python module draws the layout pictures), Tcl 8.6 and the SKY130 kit (sky130_fd_pr and sky130_fd_sc_hd). The logic runs in the whole-circuit deck through d_cosim, built with ngspice's vlnggen script.
+The project needs `signoff`, the sign-off command of the machine, which runs the benches at the corners and holds each figure to the specification. It also needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, Magic, KLayout (which signoff runs for DRC, and whose Python module draws the layout pictures), Tcl 8.6, the SKY130 kit (sky130_fd_pr and sky130_fd_sc_hd), the OpenROAD flow scripts with OpenROAD and OpenSTA, and gnuplot for the plots. The logic runs in the whole-circuit deck through d_cosim, built with ngspice's vlnggen script, and in Icarus around the model in the logic, model and flow benches.

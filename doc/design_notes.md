@@ -108,7 +108,7 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Untimed synchroniser inputs.** With no input delay on EN and TRIG, OpenSTA left the clock gate's latch input and the first TRIG synchroniser flop untimed. Both inputs get a zero input delay, a 5 ns bound on wire and buffer delay, and no hold check.
 
-**Routing congestion on the lower metals.** At the stock layer adjustments the first detailed routing pass had about 1,500 violations, mostly metal 1 shorts. Derating metal 1 by 0.5 and metal 2 by 0.4 for global routing, at 30 % core utilisation, routes with no violation in about 3 minutes on 4 cores.
+**Routing congestion on the lower metals.** At the stock layer adjustments the first detailed routing pass had about 1,500 violations, mostly metal 1 shorts. Derating metal 1 by 0.5 and metal 2 by 0.4 for global routing, at 30 % core utilisation, routes with no violation, and the whole flow takes about 4 minutes on 4 cores.
 
 ## Block decks
 
