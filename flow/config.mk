@@ -28,3 +28,6 @@ export FASTROUTE_TCL = $(LOBTDC_ROOT)/flow/fastroute.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LOBTDC_ROOT)/flow/post_cts.tcl
 export LOBTDC_SDC_FILE = $(SDC_FILE)
+
+# Build the clock tree without dummy loads, which only balance it and draw clock power
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
