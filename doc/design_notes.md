@@ -110,6 +110,8 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Routing congestion on the lower metals.** At the stock layer adjustments the first detailed routing pass had about 1,500 violations, mostly metal 1 shorts. Derating metal 1 by 0.5 and metal 2 by 0.4 for global routing, at 30 % core utilisation, routes with no violation, and the whole flow takes about 4 minutes on 4 cores.
 
+**Logic energy ten times the front end's.** The first routed logic drew 37.2 nJ in a reading at 20 C, against 3.7 nJ for the front end (``flow`` bench, typical Liberty). About half was the clock, and the dummy loads that the clock tree builder adds for balance took about a tenth. The tree is now built without them, which gives 34.6 nJ with no loss of slack. The flops' own clock pins remain the largest share, since 118 flops are clocked for every cycle of a reading. Gating the divider, table and code registers outside their own steps is the next step.
+
 ## Block decks
 
 **A missing analysis read another's vectors.** When the trigger and precharge decks' arithmetic moved into measure includes, a precharge run with the operating point alone printed cap_pf = 0, because a vector of the same name was found in another plot. Each include now opens an empty plot first and names the plot of each analysis, so a missing analysis gives no figure.
