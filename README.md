@@ -32,18 +32,18 @@ Figures come from `bash .ci/run` in a clean clone, which ran `signoff run signof
 | Ratio of discharge times, drawn core, 36 points | at most 0.3 % | 0.269 % | ss_rc_low_cold (ss, low passives, -6 C), 1.4 V, thermistor 64 C | ratio, extracted cells (lobtdc_core.toml) |
 | Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.101 % | tt | ratio, extracted cells |
 | Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.052 % | ss_cold (0.033 % at tt, 0.030 % at ff_hot) | jitter, extracted trigger |
-| Model against transistors, raw reference discharge time | at most 0.5 % | MODEL_AGREEMENT | MODEL_AGREEMENT_WHERE | model, extracted cells |
-| Transfer error -6 to 64 C from the raw CODE, quantisation included | at most 1 C (stretch 0.5 C) | TRANSFER_ERROR | TRANSFER_ERROR_WHERE | model with the RTL in Icarus |
+| Model against transistors, raw reference discharge time | at most 0.5 % | 0.008 % | ff_hot (0.006 % at tt, 0.0004 % at ss_cold) | model, extracted cells |
+| Transfer error -6 to 64 C from the raw CODE, quantisation included | at most 1 C (stretch 0.5 C) | 0.30 C | all three corners (0.275 C with a fitted offset, for information) | model with the RTL in Icarus |
 | Current with EN low at 64 C (stretch) | at most 20 nA | 303 nA, not met | ff_hot 325 nA, ss_cold 182 nA | idle, extracted cells and the logic's kit cells |
-| Logic bench around the model: failures | 0 | 0 of LOGIC_CASES cases | | logic, RTL and model in Icarus |
+| Logic bench around the model: failures | 0 | 0 of 31 cases | | logic, RTL and model in Icarus |
 | Unknown outputs after reset in Icarus | 0 | 0 | | logic, RTL |
-| Routed logic: routing DRC and antenna violations | 0 | FLOW_VIOLATIONS | | flow, ORFS sky130hd |
-| Routed logic: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | SETUP_SLACK | SETUP_WHERE | flow, ORFS sky130hd |
-| Routed logic: worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | HOLD_SLACK | HOLD_WHERE | flow, ORFS sky130hd |
+| Routed logic: routing DRC and antenna violations | 0 | 0 | | flow, ORFS sky130hd |
+| Routed logic: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.43 ns | slow corner, on the 5 ns bound from EN to the flops' clear (14.0 ns on clocked paths) | flow, ORFS sky130hd |
+| Routed logic: worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.138 ns | fast corner | flow, ORFS sky130hd |
 | DRC errors, KLayout and Magic decks, four cells | 0 | 0 | | lobtdc_core.toml, layout |
 | LVS, four cells | match | match | | lobtdc_core.toml, layout |
 
-The energy of one reading at 20 C and 1.8 V splits into FRONT_ENERGY drawn by the front end from VDDA (``conv`` at tt, extracted cells) and LOGIC_ENERGY drawn by the logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, ANNOTATED of the pins annotated). Half of the logic's share is its clock, because about 118 flops are clocked through the whole reading.
+The energy of one reading at 20 C and 1.8 V splits into 3.66 nJ drawn by the front end from VDDA (``conv`` at tt, extracted cells) and 34.6 nJ drawn by the logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, 99.96 % of the pins annotated). The clock tree takes 43 % of the logic's share and the flops 43 %, nearly all of it their clock pins, because 118 flops are clocked through the whole reading (``flow`` bench, OpenSTA's power report).
 
 The routed logic is timed with a 32 MHz clock on CLK (0.2 ns setup and 0.05 ns hold uncertainty), a derate of 0.95 early and 1.05 late on cells and nets, every input driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. Outputs have 4.0 ns of external delay for setup and -0.5 ns for hold, counted from the mean clock arrival at the registers, which stands for a host that captures CODE and VALID on CLK with 2 ns setup, 0.5 ns hold and up to 2 ns of wire. EN and TRIG are asynchronous and enter two-flop synchronisers (EN also the clock gate's latch), so they have a 5 ns bound on their wire and buffer delay and no hold check. The flow (flow/config.mk, flow/constraint.sdc) uses the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty as its slow and fast corners.
 
@@ -51,7 +51,7 @@ signoff's own table labels the rows of lobtdc.toml "met on the schematic", altho
 
 The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V). There the trigger takes about 11.7 ns to switch, which adds to both discharge times and does not cancel. The idle current is the front end's leakage (1.4 nA at tt, 6.8 nA at ff_hot) and about 300 nA in the logic, most of it the clock gate's CLK input, which keeps toggling while EN is low. Coming near 20 nA needs the hub to stop CLK while EN is low and to switch off the logic's supply.
 
-Both runs ended with a last line of SIGNOFF_LAST_LINES. Only a run whose last line is SIGNOFF PASS is signed off. FAULTS_TEXT The whole CI run took CI_TIME on 8 cores.
+Both runs ended with a last line of SIGNOFF PASS, the only result that is signed off. The stretch row idle_current is missed and gates nothing, and signoff/pending lists it with the other open items (the trigger's trip level at the fs crossing and signoff's netlist label). The four planted faults were caught: an NTC pin wire load entered in picofarads fails the ratio row over mismatch (-3.5 % at tt, thermistor 64 C), a precharge switch drawn in regular Vt at minimum length fails the model's agreement at ff_hot (0.61 %, leakage that the model has no term for), a divider that drops the centring fails the logic bench (one case, 18 thermistor counts against 256), and a pull-down strap loop that stops one pair short fails LVS. The whole CI run took CI_TIME on 8 cores.
 
 `make crossings` runs the block benches and the ratio bench outside CI at 15 crossings of process, supply, temperature and passives, and writes doc/crossings.md. On the extracted cells the ratio row holds at all 30 points (worst 0.268 % with ss transistors, low passives, 1.4 V and -6 C), and 30 mismatch samples at tt give at most 0.101 % (thermistor 64 C) and 0.020 % (-6 C). The trigger misses its block budgets for delay, crowbar current and trip shift at most crossings, as at the locked corners, and its VL/VDD reaches 0.470 at fs, above the budget of 0.45.
 
