@@ -51,7 +51,7 @@ signoff's own table labels the rows of lobtdc.toml "met on the schematic", altho
 
 The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V). There the trigger takes about 11.7 ns to switch, which adds to both discharge times and does not cancel. The idle current is the front end's leakage (1.4 nA at tt, 6.8 nA at ff_hot) and about 300 nA in the logic, most of it the clock gate's CLK input, which keeps toggling while EN is low. Coming near 20 nA needs the hub to stop CLK while EN is low and to switch off the logic's supply.
 
-Both runs ended with a last line of SIGNOFF PASS, the only result that is signed off. The stretch row idle_current is missed and gates nothing, and signoff/pending lists it with the other open items (the trigger's trip level at the fs crossing and signoff's netlist label). The four planted faults were caught: an NTC pin wire load entered in picofarads fails the ratio row over mismatch (-3.5 % at tt, thermistor 64 C), a precharge switch drawn in regular Vt at minimum length fails the model's agreement at ff_hot (0.61 %, leakage that the model has no term for), a divider that drops the centring fails the logic bench (one case, 18 thermistor counts against 256), and a pull-down strap loop that stops one pair short fails LVS. The whole CI run took CI_TIME on 8 cores.
+Both runs ended with a last line of SIGNOFF PASS, the only result that is signed off. The stretch row idle_current is missed and gates nothing, and signoff/pending lists it with the other open items (the trigger's trip level at the fs crossing and signoff's netlist label). The four planted faults were caught: an NTC pin wire load entered in picofarads fails the ratio row over mismatch (-3.5 % at tt, thermistor 64 C), a precharge switch drawn in regular Vt at minimum length fails the model's agreement at ff_hot (0.61 %, leakage that the model has no term for), a divider that drops the centring fails the logic bench (one case, 18 thermistor counts against 256), and a pull-down strap loop that stops one pair short fails LVS. The whole CI run took 49 minutes on 8 cores.
 
 `make crossings` runs the block benches and the ratio bench outside CI at 15 crossings of process, supply, temperature and passives, and writes doc/crossings.md. On the extracted cells the ratio row holds at all 30 points (worst 0.268 % with ss transistors, low passives, 1.4 V and -6 C), and 30 mismatch samples at tt give at most 0.101 % (thermistor 64 C) and 0.020 % (-6 C). The trigger misses its block budgets for delay, crowbar current and trip shift at most crossings, as at the locked corners, and its VL/VDD reaches 0.470 at fs, above the budget of 0.45.
 

@@ -2,7 +2,7 @@
 
 lobtdc measures an external NTC thermistor (100 kOhm at 25 C, B = 4250 K) and returns its temperature as an 8-bit two's-complement code of 0.5 C per LSB, CODE = 2T - 60, from -6 to 64 C within 1 C. The thermistor and an external 100 kOhm reference resistor discharge an on-chip 300 pF MIM capacitor in turn, a Schmitt trigger ends each discharge at a fixed fraction of the supply, and the logic counts both discharges at 32 MHz. The ratio of the two counts depends only on the ratio of the two resistors, because the capacitor, the trip level and the clock are common to both discharges. Every rising edge of EN takes one reading with its own reference discharge, so the IP needs no trim and stores no calibration.
 
-The IP is one analog front end of four hand-drawn cells and one block of synthesised logic on sky130_fd_sc_hd. It runs from one supply of 1.4 to 1.95 V.
+The IP is one analog front end of four cells, drawn by a script from the kit's device generators, and one block of synthesised logic on sky130_fd_sc_hd. It runs from one supply of 1.4 to 1.95 V.
 
 ## Block diagram
 
@@ -102,7 +102,7 @@ The ``model`` bench measures four parameters of the front end on the extracted c
 | C of the 165 MIM units alone | 300.0 | 336.6 | 265.3 | pF | extracted netlist |
 | Reference discharge, model against transistors | -0.0062 | -0.0004 | -0.0079 | % | ``model`` |
 
-All figures in both tables come from one run of `bash .ci/run` in a clean clone on 2026-12-24 (`signoff run signoff/lobtdc.toml`). The ratio figure is the worst of nine points at each corner (supply 1.4, 1.8 and 1.95 V, thermistor at -6, 20 and 64 C), and 10 mismatch samples at tt with the thermistor at 64 C give at most 0.101 %. The jitter figure is an estimate from a noise analysis at the untripped point just above VL, divided by the slope of the 64 C discharge.
+All figures in both tables come from one run of `bash .ci/run` in a clean clone on 2026-12-24, commit a22cf14 (`signoff run signoff/lobtdc.toml`). The ratio figure is the worst of nine points at each corner (supply 1.4, 1.8 and 1.95 V, thermistor at -6, 20 and 64 C), and 10 mismatch samples at tt with the thermistor at 64 C give at most 0.101 %. The jitter figure is an estimate from a noise analysis at the untripped point just above VL, divided by the slope of the 64 C discharge.
 
 ### Energy
 
