@@ -2,10 +2,19 @@
 
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# LAYOUT_CELLS (space separated) limits the cells drawn; by default all four.
+# LAYOUT_CELLS (space separated) limits the cells drawn; by default the four
+# leaf cells and the assembled front end. LAYOUT_SIZES names another size table.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set sizes [file join $root layout sizes.tcl]
+if {[info exists env(LAYOUT_SIZES)] && $env(LAYOUT_SIZES) ne ""} {
+    set sizes [file normalize $env(LAYOUT_SIZES)]
+}
+source $sizes
 set output [file join $root build layout]
+if {[info exists env(LAYOUT_OUTPUT)] && $env(LAYOUT_OUTPUT) ne ""} {
+    set output [file normalize $env(LAYOUT_OUTPUT)]
+}
 file mkdir $output
 cd $output
 
@@ -62,18 +71,44 @@ proc via1_box {x1 y1 x2 y2} {
     rect via1 $x1 $y1 $x2 $y2
 }
 
+# Paint a via array in um with both of its metals grown around it
+proc via_rect {via x1 y1 x2 y2} {
+    lassign [dict get {via1 {m1 m2 0.03} via2 {m2 m3 0.1} via3 {m3 m4 0.1} via4 {m4 m5 0.21}} $via] lower upper grow
+    rect $lower [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect $upper [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect $via $x1 $y1 $x2 $y2
+}
+
+# Stack single vias from one metal to another, centred on x y (um)
+proc via_stack {from to x y} {
+    set sizes {via1 0.26 via2 0.32 via3 0.32 via4 1.18}
+    for {set level $from} {$level < $to} {incr level} {
+        set via via$level
+        set half [expr {[dict get $sizes $via] / 2.0}]
+        via_rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 # Label a port on metal; index follows the schematic's port order
+# The rectangle is kept in pins, so that the assembly can find each port.
 proc port_label {name index layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
     label $name FreeSans 0.3um 0 0 0 c $layer
     port make $index
+    dict set ::pins $::current_cell $name [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Note a landing place in the current cell that the assembly wires to
+proc mark {name layer x1 y1 x2 y2} {
+    dict set ::pins $::current_cell $name [list $layer $x1 $y1 $x2 $y2]
 }
 
 # Start an empty top cell
 # A .mag left by an earlier run names device cells that were never saved, so
 # it is removed before the cell is made again.
 proc start_cell {cell} {
+    set ::current_cell $cell
     file delete -force $cell.mag
     load $cell -silent
     box 0um 0um 0um 0um
@@ -82,6 +117,7 @@ proc start_cell {cell} {
 # Write the cell and its device subcells as GDS
 proc write_cell {cell} {
     select top cell
+    dict set ::cell_box $cell [lmap value [box values] {expr {$value / 200.0}}]
     save $cell
     file delete -force $cell.gds
     gds write $cell.gds
@@ -95,25 +131,33 @@ proc write_cell {cell} {
 # MIM capacitor array
 
 proc draw_lobtdc_cap {} {
-    set columns 11
-    set rows 15
+    set columns [dict get $::array columns]
+    set rows [dict get $::array rows]
     set frame 4.0
     set strap 5.0
     set west [expr {$strap + 2.0}]
+    if {$rows * $columns != [dict get $::array units]} {
+        puts stderr "layout: $rows rows of $columns units differ from [dict get $::array units] units"
+        exit 1
+    }
 
-    # Make one unit and take its cell, centred on its bottom plate
+    # Make one unit and take its cell and its size
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w 30 l 30
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit \
+        w [dict get $::array width] l [dict get $::array length]
     set unit [instance list celldef unit]
+    lassign [instance_box unit] x1 y1 x2 y2
     select cell unit
     delete
 
     # Place the units turned so that each bottom-plate contact lies on the
     # unit's north side, which leaves the rows free for the top-plate straps.
-    # A turned bottom plate is 30.4 x 31.86 um, and plates sit 1.2 um apart as
-    # in the generator's own arrays.
-    set half_x 15.2
-    set half_y 15.93
+    # Plates sit 1.2 um apart as in the generator's own arrays. The bottom
+    # plate's contact strip lengthens it on one side, so the top plate's centre
+    # sits south of the turned unit's centre by half the difference.
+    set half_x [expr {($y2 - $y1) / 2.0}]
+    set half_y [expr {($x2 - $x1) / 2.0}]
+    set plate_offset [expr {$half_y - $half_x}]
     set pitch_x [expr {2 * $half_x + 1.2}]
     set pitch_y [expr {2 * $half_y + 1.2}]
     set left [expr {$west + $half_x}]
@@ -150,31 +194,50 @@ proc draw_lobtdc_cap {} {
 
     # Join each row of top plates to the SENSE strap on the west edge
     # The strap stays off the VSS frame and the row straps are kept narrow
-    # over the gaps, to hold down the wiring capacitance on SENSE. The top
-    # plate's centre sits 0.73 um south of the unit centre.
+    # over the gaps, to hold down the wiring capacitance on SENSE.
     rect m4 0 0 $strap $height
     for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$bottom + $row * $pitch_y - 0.73}]
+        set y [expr {$bottom + $row * $pitch_y - $plate_offset}]
         rect m4 0 [expr {$y - 1.5}] [expr {$right - 2.0}] [expr {$y + 1.5}]
     }
 
     # Label ports
     port_label SENSE 1 m4 0 [expr {$height - 2.0}] $strap $height
     port_label VSS 2 m3 [expr {$width - 3.0}] 0 $width 2.0
+    mark strap m4 0 0 $strap $height
+    mark frame m3 $edge 0 $width [expr {$frame + 0.1}]
+    puts "layout: MIM unit [format %.2f [expr {2 * $half_x}]] x [format %.2f [expr {2 * $half_y}]] um turned, pitch [format %.2f $pitch_x] x [format %.2f $pitch_y] um"
 }
 
 # Pin pull-down pair
 
 proc draw_lobtdc_pulldown {} {
-    set pitch 0.55
-    set fingers 94 ;# 46 for each switch and a dummy at each end
+    set cell lobtdc_pulldown
+    set width [finger_width $cell xntc]
+    set length [size $cell xntc l]
+    set fingers [expr {2 * [size $cell xntc nf] + 2}]
+    set pitch [expr {$length + 0.29}]
+    set half [expr {$width / 2.0}]
+
+    # Set the rows above and below the channel centre
+    # The generator centres each gate contact 0.275 um beyond the channel.
+    set contact [expr {$half + 0.275}]
+    set gate_low [expr {$half + 1.3}]
+    set gate_high [expr {$half + 1.95}]
+    set gate_via [expr {($gate_low + $gate_high) / 2.0}]
+    set source_half 0.8
+    set drain_low 1.3
+    set drain_high [expr {$half - 0.1}]
+    set drain_via [expr {($drain_low + $drain_high) / 2.0}]
+    set drain_low3 [expr {$source_half + 0.3}]
 
     # Place both switches as one row of fingers in one guard ring
-    # The generator puts gate-contact metal 3.16 to 3.39 um and the guard ring
-    # 26.42 um from the centre of this device, and the offsets below follow it.
-    # Finger order: dummy, (xntc xntc xref xref) x 23, dummy
-    place_device sky130_fd_pr__nfet_01v8 xpair 0.5 1.15 w 6 l 0.26 nf $fingers \
-        guard 1 viagl 100 viagr 100
+    # Finger order: dummy, (xntc xntc xref xref) x nf/2, dummy. The pair is
+    # interdigitated ABAB in pairs of fingers, not common centroid: the
+    # thermistor switch's centroid sits one pair of fingers west of the
+    # reference switch's.
+    place_device sky130_fd_pr__[size $cell xntc device] xpair 0.5 1.15 \
+        w $width l $length nf $fingers guard 1 viagl 100 viagr 100
     lassign [instance_box xpair] x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
@@ -189,27 +252,35 @@ proc draw_lobtdc_pulldown {} {
         lappend diff [expr {$cx + ($j - $fingers / 2.0) * $pitch}]
     }
 
-    # Draw source, drain and gate straps
-    set span 26.8
-    set gate_span 25.2
-    rect m2 [expr {$cx - $span}] [expr {$cy + 1.3}] [expr {$cx + $span}] [expr {$cy + 2.9}]
-    rect m2 [expr {$cx - $span}] [expr {$cy - 0.8}] [expr {$cx + $span}] [expr {$cy + 0.8}]
-    rect m2 [expr {$cx - $span}] [expr {$cy - 2.9}] [expr {$cx + $span}] [expr {$cy - 1.3}]
-    rect m2 [expr {$cx - $gate_span}] [expr {$cy + 4.3}] [expr {$cx + $gate_span}] [expr {$cy + 4.95}]
-    rect m2 [expr {$cx - $gate_span}] [expr {$cy - 4.95}] [expr {$cx + $gate_span}] [expr {$cy - 4.3}]
+    # Run the straps over the whole ring, and the gate straps just past the outermost driven gates
+    # The ring's contacts sit 0.265 um inside the instance's edge, as in every generated ring.
+    set span [expr {($x2 - $x1) / 2.0}]
+    set ring [expr {$span - 0.265}]
+    set gate_span [expr {($fingers / 2.0 - 2) * $pitch + 0.45}]
 
-    # Double each drain strap in metal3 to keep its resistance out of Ron
-    foreach {low high} {0.35 2.9 -2.9 -0.35} {
+    # Draw source, drain and gate straps
+    rect m2 [expr {$cx - $span}] [expr {$cy + $drain_low}] [expr {$cx + $span}] [expr {$cy + $drain_high}]
+    rect m2 [expr {$cx - $span}] [expr {$cy - $source_half}] [expr {$cx + $span}] [expr {$cy + $source_half}]
+    rect m2 [expr {$cx - $span}] [expr {$cy - $drain_high}] [expr {$cx + $span}] [expr {$cy - $drain_low}]
+    rect m2 [expr {$cx - $gate_span}] [expr {$cy + $gate_low}] [expr {$cx + $gate_span}] [expr {$cy + $gate_high}]
+    rect m2 [expr {$cx - $gate_span}] [expr {$cy - $gate_high}] [expr {$cx + $gate_span}] [expr {$cy - $gate_low}]
+
+    # Double every strap in metal 3 to keep its resistance out of the discharge
+    foreach {low high} [list $drain_low3 $drain_high -$source_half $source_half -$drain_high -$drain_low3] {
         rect m3 [expr {$cx - $span}] [expr {$cy + $low}] [expr {$cx + $span}] [expr {$cy + $high}]
     }
-    foreach {low high} {1.6 2.6 -2.6 -1.6} {
+    foreach {low high} [list [expr {$drain_low + 0.3}] [expr {$drain_high - 0.3}] \
+            [expr {0.3 - $source_half}] [expr {$source_half - 0.3}] \
+            [expr {0.3 - $drain_high}] [expr {-0.3 - $drain_low}]] {
         rect via2 [expr {$cx - $span + 0.3}] [expr {$cy + $low}] [expr {$cx + $span - 0.3}] [expr {$cy + $high}]
     }
 
     # Grow every gate contact's metal to the minimum metal1 area
+    set pad_low [expr {$contact - 0.115}]
+    set pad_high [expr {$contact + 0.195}]
     foreach x $gate {
-        rect m1 [expr {$x - 0.145}] [expr {$cy + 3.16}] [expr {$x + 0.145}] [expr {$cy + 3.47}]
-        rect m1 [expr {$x - 0.145}] [expr {$cy - 3.47}] [expr {$x + 0.145}] [expr {$cy - 3.16}]
+        rect m1 [expr {$x - 0.145}] [expr {$cy + $pad_low}] [expr {$x + 0.145}] [expr {$cy + $pad_high}]
+        rect m1 [expr {$x - 0.145}] [expr {$cy - $pad_high}] [expr {$x + 0.145}] [expr {$cy - $pad_low}]
     }
 
     # Tie every source to VSS
@@ -218,61 +289,82 @@ proc draw_lobtdc_pulldown {} {
     }
 
     # Tie each unit's drain and gate pair to its own switch
+    # The bar over a drain reaches the gate contacts on both sides of it.
+    set bar [expr {$pitch / 2.0 + 0.145}]
     for {set unit 0} {$unit < ($fingers - 2) / 2} {incr unit} {
         set j [expr {2 * $unit + 2}]
         set x [lindex $diff $j]
         set side [expr {$unit % 2 == 0 ? 1 : -1}]
-        via1_pad $x [expr {$cy + $side * 2.1}]
-        set inner [expr {$cy + $side * 3.16}]
-        set outer [expr {$cy + $side * 4.78}]
-        rect m1 [expr {$x - 0.42}] [expr {min($inner, $outer)}] [expr {$x + 0.42}] [expr {max($inner, $outer)}]
-        via1_pad $x [expr {$cy + $side * 4.62}]
+        via1_pad $x [expr {$cy + $side * $drain_via}]
+        set inner [expr {$cy + $side * $pad_low}]
+        set outer [expr {$cy + $side * ($gate_via + 0.16)}]
+        rect m1 [expr {$x - $bar}] [expr {min($inner, $outer)}] [expr {$x + $bar}] [expr {max($inner, $outer)}]
+        via1_pad $x [expr {$cy + $side * $gate_via}]
     }
 
     # Tie each dummy's gate and outer diffusion to VSS
+    set contact_top [expr {$contact + 0.115}]
     foreach {j k direction} [list 0 0 1 $fingers [expr {$fingers - 1}] -1] {
         set xd [lindex $diff $j]
         set xg [lindex $gate $k]
-        rect m1 [expr {$xd - 0.115}] [expr {$cy + 2.9}] [expr {$xd + 0.115}] [expr {$cy + 3.39}]
-        rect m1 [expr {min($xd - $direction * 0.115, $xg + $direction * 0.145)}] [expr {$cy + 3.16}] \
-            [expr {max($xd - $direction * 0.115, $xg + $direction * 0.145)}] [expr {$cy + 3.39}]
+        rect m1 [expr {$xd - 0.115}] [expr {$cy + $drain_high}] [expr {$xd + 0.115}] [expr {$cy + $contact_top}]
+        rect m1 [expr {min($xd - $direction * 0.115, $xg + $direction * 0.145)}] [expr {$cy + $pad_low}] \
+            [expr {max($xd - $direction * 0.115, $xg + $direction * 0.145)}] [expr {$cy + $contact_top}]
         via1_pad $xd $cy
     }
 
     # Tie the guard ring to VSS
-    set ring 26.42
     via1_pad [expr {$cx - $ring}] $cy
     via1_pad [expr {$cx + $ring}] $cy
 
     # Label ports on their straps
     set right [expr {$cx + $span}]
-    port_label NTC 1 m3 [expr {$right - 0.6}] [expr {$cy + 0.35}] $right [expr {$cy + 2.9}]
-    port_label REF 2 m3 [expr {$right - 0.6}] [expr {$cy - 2.9}] $right [expr {$cy - 0.35}]
-    set gate_right [expr {$cx + $gate_span}]
-    port_label PD_NTC 3 m2 [expr {$gate_right - 0.6}] [expr {$cy + 4.3}] $gate_right [expr {$cy + 4.95}]
-    port_label PD_REF 4 m2 [expr {$gate_right - 0.6}] [expr {$cy - 4.95}] $gate_right [expr {$cy - 4.3}]
     set left [expr {$cx - $span}]
-    port_label VSS 5 m2 $left [expr {$cy - 0.8}] [expr {$left + 0.6}] [expr {$cy + 0.8}]
+    port_label NTC 1 m3 [expr {$right - 0.6}] [expr {$cy + $drain_low3}] $right [expr {$cy + $drain_high}]
+    port_label REF 2 m3 [expr {$right - 0.6}] [expr {$cy - $drain_high}] $right [expr {$cy - $drain_low3}]
+    set gate_right [expr {$cx + $gate_span}]
+    port_label PD_NTC 3 m2 [expr {$gate_right - 0.6}] [expr {$cy + $gate_low}] $gate_right [expr {$cy + $gate_high}]
+    port_label PD_REF 4 m2 [expr {$gate_right - 0.6}] [expr {$cy - $gate_high}] $gate_right [expr {$cy - $gate_low}]
+    port_label VSS 5 m2 $left [expr {$cy - $source_half}] [expr {$left + 0.6}] [expr {$cy + $source_half}]
+    set gate_left [expr {$cx - $gate_span}]
+    mark PD_NTC_far m2 $gate_left [expr {$cy + $gate_low}] [expr {$gate_left + 0.6}] [expr {$cy + $gate_high}]
+    mark PD_REF_far m2 $gate_left [expr {$cy - $gate_high}] [expr {$gate_left + 0.6}] [expr {$cy - $gate_low}]
+    mark VSS_far m3 [expr {$right - 0.6}] [expr {$cy - $source_half}] $right [expr {$cy + $source_half}]
+    mark VSS_near m3 $left [expr {$cy - $source_half}] [expr {$left + 0.6}] [expr {$cy + $source_half}]
+    puts "layout: pull-down pair of $fingers fingers at a pitch of $pitch um, straps [format %.2f [expr {2 * $span}]] um long"
 }
 
 # Precharge switch
 
 proc draw_lobtdc_precharge {} {
-    set width 6
-    set length 0.3
-    set fingers 8
+    set cell lobtdc_precharge
+    set width [finger_width $cell xswitch]
+    set length [size $cell xswitch l]
+    set fingers [size $cell xswitch fingers]
     set pitch [expr {$length + 0.29}]
     set gate_contact 0.32
     set ring_inset 0.265
     set overhang 1.5
 
     # Place the switch with a metal 1 tap on the right side of its ring
-    place_device sky130_fd_pr__pfet_01v8_hvt xswitch $overhang 0 \
+    place_device sky130_fd_pr__[size $cell xswitch device] xswitch $overhang $overhang \
         w $width l $length nf $fingers guard 1 viagr 100
     lassign [instance_box xswitch] left bottom right top
     set cx [expr {($left + $right) / 2.0}]
     set cy [expr {($bottom + $top) / 2.0}]
     set half [expr {$width / 2.0}]
+
+    # Ring the n-well with a substrate tap on VSS
+    # The ring's centre line runs 0.7 um outside the well, which keeps the
+    # tap clear of the well, and the straps leave the cell over its local
+    # interconnect.
+    set gap 0.7
+    set ring_bottom [expr {$bottom - $gap}]
+    box [expr {$left - $gap}]um ${ring_bottom}um [expr {$right + $gap}]um [expr {$top + $gap}]um
+    sky130::subconn_guard_draw
+    rect mcon [expr {$cx - 1.5}] [expr {$ring_bottom - 0.085}] [expr {$cx + 1.5}] [expr {$ring_bottom + 0.085}]
+    via1_box [expr {$cx - 1.5}] [expr {$ring_bottom - 0.13}] [expr {$cx + 1.5}] [expr {$ring_bottom + 0.13}]
+    port_label VSS 4 m2 [expr {$cx - 1.55}] [expr {$ring_bottom - 0.13}] [expr {$cx + 1.55}] [expr {$ring_bottom + 0.13}]
 
     # Join the gate contacts into PRE_B
     set first_gate [expr {$cx - ($fingers - 1) * $pitch / 2.0}]
@@ -336,12 +428,13 @@ proc draw_lobtdc_schmitt {} {
     set margin 1.5
 
     # Place the filter capacitors in a row with abutting guard rings
-    set cap_width 20
-    set cap_length 20
+    # Each is split into fingers so that its channel stays short and its RC small.
+    set cell lobtdc_schmitt
     set x 0
     set caps {}
     foreach name {xcfilt1 xcfilt2 xcfilt3} {
-        place_device sky130_fd_pr__nfet_01v8 $name $x 0 w $cap_width l $cap_length nf 1 \
+        place_device sky130_fd_pr__[size $cell $name device] $name $x 0 \
+            w [finger_width $cell $name] l [size $cell $name l] nf [size $cell $name fingers] \
             guard 1 viagl 100 viagr 100
         lappend caps $name
         set x [lindex [instance_box $name] 2]
@@ -359,24 +452,30 @@ proc draw_lobtdc_schmitt {} {
     }
 
     # Tie capacitor channels and rings to VSS, and gates to VF through metal 2
-    set half_length [expr {$cap_length / 2.0}]
-    set half_width [expr {$cap_width / 2.0}]
+    # One metal 1 plate joins every diffusion stripe to the ring; it crosses
+    # the gates without a contact, and stays 0.31 um from the gate contacts
+    # because wide metal 1 needs 0.28 um.
     set previous_ring {}
     foreach name $caps {
+        set cap_length [size $cell $name l]
+        set cap_fingers [size $cell $name fingers]
+        set half_width [expr {[finger_width $cell $name] / 2.0}]
+        set cap_pitch [expr {$cap_length + 0.29}]
         lassign [instance_box $name] left bottom right top
         set cx [expr {($left + $right) / 2.0}]
         set cy [expr {($bottom + $top) / 2.0}]
-        set stripe [expr {$half_length + 0.145}]
         set ring [expr {($right - $left) / 2.0 - $ring_inset}]
-        rect m1 [expr {$cx - $ring}] [expr {$cy - $half_width}] [expr {$cx - $stripe}] [expr {$cy + $half_width}]
-        rect m1 [expr {$cx + $stripe}] [expr {$cy - $half_width}] [expr {$cx + $ring}] [expr {$cy + $half_width}]
+        set plate [expr {$half_width - 0.15}]
+        rect m1 [expr {$cx - $ring}] [expr {$cy - $plate}] [expr {$cx + $ring}] [expr {$cy + $plate}]
         if {$previous_ring ne ""} {
-            rect m1 $previous_ring [expr {$cy - $half_width}] [expr {$cx - $ring}] [expr {$cy + $half_width}]
+            rect m1 $previous_ring [expr {$cy - $plate}] [expr {$cx - $ring}] [expr {$cy + $plate}]
         }
         set previous_ring [expr {$cx + $ring}]
 
-        # Lift the top gate contact to the VF track
+        # Join the top gate contacts and lift them to the VF track
         set pad [expr {$cy + $half_width + 0.275}]
+        set reach_gate [expr {($cap_fingers - 1) * $cap_pitch / 2.0 + $cap_length / 2.0}]
+        rect m1 [expr {$cx - $reach_gate}] [expr {$pad - 0.115}] [expr {$cx + $reach_gate}] [expr {$pad + 0.115}]
         via1_box [expr {$cx - 1}] [expr {$pad - 0.115}] [expr {$cx + 1}] [expr {$pad + 0.145}]
         rect m2 [expr {$cx - 1.05}] [expr {$pad - 0.115}] [expr {$cx + 1.05}] $level(VF)
         lappend reach(VF) [expr {$cx - 1.05}] [expr {$cx + 1.05}]
@@ -386,16 +485,20 @@ proc draw_lobtdc_schmitt {} {
     schmitt_drop $tie [expr {($bottom + $top) / 2.0}] $level(VSS)
     lappend reach(VSS) $tie
 
-    # Trigger row, left to right: name, kit device, W, L, fingers, gate net, stripe nets
+    # Trigger row, left to right: name, gate net, stripe nets
     # X, Y and OUT share one track level, so keep the order in which their spans do not overlap.
-    # xn1 (16.5 um) is split into six fingers to stay no taller than xn2.
-    set row {
-        xn1 nfet_01v8_lvt 2.75 0.35 6 IN {VSS Y}
-        xn3 nfet_01v8 0.42 0.5 1 GATE_OUT {VF Y}
-        xn2 nfet_01v8_lvt 2.8 0.5 1 IN {Y OUT}
-        xp2 pfet_01v8_lvt 2.75 0.35 1 IN {OUT X}
-        xp3 pfet_01v8 0.6 0.15 1 GATE_OUT {X VSS}
-        xp1 pfet_01v8_lvt 1 0.35 1 IN {X VF}
+    # xn1 is split into fingers to stay no taller than xn2.
+    set row {}
+    foreach {name gate nets} {
+        xn1 IN {VSS Y}
+        xn3 GATE_OUT {VF Y}
+        xn2 IN {Y OUT}
+        xp2 IN {OUT X}
+        xp3 GATE_OUT {X VSS}
+        xp1 IN {X VF}
+    } {
+        lappend row $name [size $cell $name device] [finger_width $cell $name] \
+            [size $cell $name l] [size $cell $name fingers] $gate $nets
     }
     set row_bottom [expr {$level(OUT) + $track / 2.0 + 0.5}]
     set x $margin
@@ -448,8 +551,8 @@ proc draw_lobtdc_schmitt {} {
     rect nwell $well_left $row_bottom $well_right $row_top
 
     # Place the filter resistor beside the PMOS with its ends on VF below and VDD above
-    set resistor_length 1.2
-    place_device sky130_fd_pr__res_high_po_1p41 xrfilt [expr {$x + 0.6}] $row_bottom \
+    set resistor_length [size $cell xrfilt l]
+    place_device sky130_fd_pr__[size $cell xrfilt device] xrfilt [expr {$x + 0.6}] $row_bottom \
         l $resistor_length guard 1 viagl 100
     lassign [instance_box xrfilt] left bottom right top
     set rx [expr {($left + $right) / 2.0}]
@@ -500,12 +603,261 @@ proc draw_lobtdc_schmitt {} {
 }
 
 
+# Assembled front end
+
+# Place a drawn cell with its lower left corner at x y (um); flip is none, h or v
+proc place_cell {cell name x y flip} {
+    box 0um 0um 0um 0um
+    if {$flip eq "none"} {
+        getcell $cell child ll parent 0 0
+    } else {
+        getcell $cell $flip child ll parent 0 0
+    }
+    identify $name
+    select cell $name
+    set lower [box values]
+    move e [expr {round($x * 200) - [lindex $lower 0]}]i
+    move n [expr {round($y * 200) - [lindex $lower 1]}]i
+    select clear
+    dict set ::placed $name [list $cell $x $y $flip]
+}
+
+# Rectangle of a placed cell's port or mark in the parent: layer x1 y1 x2 y2
+proc pin {name port} {
+    lassign [dict get $::placed $name] cell x y flip
+    lassign [dict get $::cell_box $cell] bx1 by1 bx2 by2
+    lassign [dict get $::pins $cell $port] layer x1 y1 x2 y2
+    switch $flip {
+        none {
+            set xs [list [expr {$x + $x1 - $bx1}] [expr {$x + $x2 - $bx1}]]
+            set ys [list [expr {$y + $y1 - $by1}] [expr {$y + $y2 - $by1}]]
+        }
+        h {
+            set xs [list [expr {$x + $bx2 - $x2}] [expr {$x + $bx2 - $x1}]]
+            set ys [list [expr {$y + $y1 - $by1}] [expr {$y + $y2 - $by1}]]
+        }
+        v {
+            set xs [list [expr {$x + $x1 - $bx1}] [expr {$x + $x2 - $bx1}]]
+            set ys [list [expr {$y + $by2 - $y2}] [expr {$y + $by2 - $y1}]]
+        }
+    }
+    lassign [lsort -real $xs] x1 x2
+    lassign [lsort -real $ys] y1 y2
+    return [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Size of a drawn cell in um: width height
+proc cell_size {cell} {
+    lassign [dict get $::cell_box $cell] x1 y1 x2 y2
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+proc draw_lobtdc_frontend {} {
+    set bus 10.0
+    set riser 6.0
+    set spacing 3.0
+    set rise 4.0
+    set sense_bus 8.0
+    set widening 10.0
+    set line 0.6
+    lassign [cell_size lobtdc_precharge] precharge_width
+    lassign [cell_size lobtdc_schmitt] trigger_width trigger_height
+    lassign [cell_size lobtdc_pulldown] pulldown_width pulldown_height
+
+    # Place the trigger upside down on the VSS bus, so that IN, OUT and VDD face south
+    set precharge_x [expr {$riser + $spacing}]
+    set trigger_x [expr {$precharge_x + $precharge_width + $spacing}]
+    set trigger_y [expr {$bus + $rise}]
+    place_cell lobtdc_schmitt xtrigger $trigger_x $trigger_y v
+    lassign [pin xtrigger IN] - - in_low - in_high
+    set in_y [expr {($in_low + $in_high) / 2.0}]
+
+    # Place the precharge switch mirrored, its SENSE strap level with IN
+    lassign [dict get $::pins lobtdc_precharge SENSE] - - sense_low - sense_high
+    set precharge_bottom [lindex [dict get $::cell_box lobtdc_precharge] 1]
+    set precharge_y [expr {$in_y - ($sense_low + $sense_high) / 2.0 + $precharge_bottom}]
+    place_cell lobtdc_precharge xprecharge $precharge_x $precharge_y h
+    set precharge_east [expr {$precharge_x + $precharge_width}]
+
+    # Join SENSE to IN on metal 2 before any upper metal
+    # The trigger's gate then always meets the switch's drain diffusion first,
+    # which keeps the array's metal off the gate's antenna ratio.
+    rect m2 [expr {$precharge_east - 0.5}] $in_low [expr {$trigger_x + 0.6}] $in_high
+    set riser_west [expr {$precharge_east + 0.6}]
+    set riser_east [expr {$trigger_x - 0.6}]
+    rect m2 $riser_west [expr {$in_y - 0.6}] $riser_east [expr {$in_y + 0.6}]
+    via_rect via2 [expr {$riser_west + 0.15}] [expr {$in_y - 0.45}] [expr {$riser_east - 0.15}] [expr {$in_y + 0.45}]
+
+    # Set the SENSE bus above the trigger, and the pull-down pair above it
+    set sense_low [expr {$trigger_y + $trigger_height + 2.0}]
+    set sense_high [expr {$sense_low + $sense_bus}]
+    set pulldown_x [expr {$riser + $spacing + 2.0}]
+    set pulldown_y [expr {$sense_high + $spacing}]
+    place_cell lobtdc_pulldown xpulldown $pulldown_x $pulldown_y h
+
+    # Set the east risers and lines: VSS, then PD_REF, then PD_NTC
+    set vss_east [expr {max($trigger_x + $trigger_width, $pulldown_x + $pulldown_width) + $spacing}]
+    set pd_ref_x [expr {$vss_east + $riser + $spacing}]
+    set pd_ntc_x [expr {$pd_ref_x + 2.0}]
+    set cap_x [expr {$pd_ntc_x + $line / 2.0 + $spacing + $widening}]
+    set cap_y $bus
+    place_cell lobtdc_cap xcap $cap_x $cap_y none
+    lassign [cell_size lobtdc_cap] cap_width cap_height
+
+    # Draw the VSS bus along the south edge, into the array's frame
+    rect m3 0 0 [expr {$cap_x + $cap_width}] $bus
+    lassign [pin xcap frame] - frame_west - - frame_top
+    rect m3 $frame_west [expr {$bus - 1.0}] [expr {$cap_x + $cap_width}] $frame_top
+
+    # Rise SENSE from the bridge to the SENSE bus on metal 3
+    rect m3 $riser_west [expr {$in_y - 0.6}] $riser_east $sense_high
+    via_rect via3 [expr {$riser_west + 0.15}] [expr {$sense_low + 0.3}] [expr {$riser_east - 0.15}] [expr {$sense_high - 0.3}]
+
+    # Draw the SENSE bus on metal 5, doubled in metal 4 west of the pull-down lines
+    set m4_end [expr {$pd_ref_x - $line / 2.0 - 1.5}]
+    rect m4 0 $sense_low $m4_end $sense_high
+    rect m5 0 $sense_low [expr {$cap_x + 5.0}] $sense_high
+    via_rect via4 0.4 [expr {$sense_low + 0.4}] [expr {$m4_end - 0.4}] [expr {$sense_high - 0.4}]
+
+    # Widen the array's SENSE strap in metal 4 and double it in metal 5
+    lassign [pin xcap strap] - strap_west - strap_east strap_top
+    rect m4 [expr {$strap_west - $widening}] $cap_y $strap_east $strap_top
+    rect m5 [expr {$strap_west - $widening}] $cap_y $strap_east $strap_top
+    via_rect via4 [expr {$strap_west - $widening + 0.4}] [expr {$cap_y + 0.4}] \
+        [expr {$strap_east - 0.4}] [expr {$strap_top - 0.4}]
+
+    # Supply the trigger and the switch from VDDA
+    # A metal 3 rail runs under the precharge switch to the trigger's VDD.
+    set rail_low [expr {$bus + 0.8}]
+    set rail_high [expr {$rail_low + 1.6}]
+    set rail_y [expr {($rail_low + $rail_high) / 2.0}]
+    lassign [pin xtrigger VDD] - vdd_x1 vdd_y1 vdd_x2
+    set vdd_x [expr {($vdd_x1 + $vdd_x2) / 2.0}]
+    rect m1 [expr {$vdd_x - 0.3}] [expr {$rail_y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$vdd_y1 + 0.3}]
+    via_stack 1 3 $vdd_x $rail_y
+    lassign [pin xprecharge VDD] - supply_x1 supply_y1 supply_x2 supply_y2
+    set column_west [expr {$supply_x1 + 0.1}]
+    set column_east [expr {$column_west + 1.4}]
+    rect m3 $column_west $rail_low [expr {$vdd_x + 0.4}] $rail_high
+    rect m3 $column_west $rail_low $column_east $supply_y2
+    via_rect via2 [expr {$column_west + 0.15}] [expr {$supply_y1 + 0.15}] [expr {$column_east - 0.15}] [expr {$supply_y2 - 0.15}]
+    via_rect via3 [expr {$column_west + 0.15}] [expr {$supply_y1 + 0.15}] [expr {$column_east - 0.15}] [expr {$supply_y2 - 0.15}]
+    rect m4 0 $supply_y1 $column_east $supply_y2
+
+    # Drop the precharge switch's substrate ring to the VSS bus
+    lassign [pin xprecharge VSS] - tap_x1 tap_y1 tap_x2 tap_y2
+    rect m2 $tap_x1 [expr {$bus - 1.0}] $tap_x2 $tap_y2
+    via_rect via2 [expr {$tap_x1 + 0.15}] [expr {$bus - 0.8}] [expr {$tap_x2 - 0.15}] [expr {$bus - 0.35}]
+
+    # Pin the pull-down's VSS strap at both ends
+    # The west end rises along the west edge and the east end beside the
+    # trigger, and the trigger's VSS track joins the east riser.
+    # Past the pull-down's ends the VSS straps widen to the pair's full height,
+    # 1 um from the drain straps because wide metal 3 needs 0.4 um.
+    lassign [pin xpulldown VSS_near] - - near_low - near_high
+    set wide_low [expr {$pulldown_y + 1.0}]
+    set wide_high [expr {$pulldown_y + $pulldown_height - 1.0}]
+    rect m3 0 0 $riser $wide_high
+    rect m3 0 $near_low [expr {$pulldown_x + 0.6}] $near_high
+    rect m3 0 $wide_low [expr {$pulldown_x - 1.0}] $wide_high
+    lassign [pin xpulldown VSS_far] - far_x1 far_low far_x2 far_high
+    set pulldown_east [expr {$pulldown_x + $pulldown_width}]
+    rect m3 $far_x1 $far_low [expr {$vss_east + $riser}] $far_high
+    rect m3 [expr {$pulldown_east + 1.0}] $wide_low [expr {$vss_east + $riser}] $wide_high
+    rect m3 $vss_east 0 [expr {$vss_east + $riser}] $wide_high
+    lassign [pin xtrigger VSS] - track_x1 track_low track_x2 track_high
+    rect m2 [expr {$track_x2 - 0.5}] $track_low [expr {$vss_east + $riser - 0.5}] $track_high
+    rect m2 [expr {$vss_east + 0.5}] [expr {$track_low - 0.4}] [expr {$vss_east + $riser - 0.5}] [expr {$track_high + 0.4}]
+    via_rect via2 [expr {$vss_east + 0.65}] [expr {$track_low - 0.25}] [expr {$vss_east + $riser - 0.65}] [expr {$track_high + 0.25}]
+
+    # Bring NTC and REF out to the west edge on metal 4
+    # Each strap end takes an 8 um via array, about 60 cuts, to keep the
+    # branch's series resistance low.
+    set landing 8.0
+    foreach {port direction} {NTC 1 REF -1} {
+        lassign [pin xpulldown $port] - x1 y1 x2 y2
+        via_rect via3 [expr {$pulldown_x + 0.3}] [expr {$y1 + 0.2}] [expr {$pulldown_x + $landing + 0.3}] [expr {$y2 - 0.2}]
+        if {$direction > 0} {
+            set outer [expr {$y1 + 5.0}]
+            rect m4 0 $y1 [expr {$pulldown_x + $landing + 0.4}] $outer
+            set edge_pin($port) [list $y1 $outer]
+        } else {
+            set outer [expr {$y2 - 5.0}]
+            rect m4 0 $outer [expr {$pulldown_x + $landing + 0.4}] $y2
+            set edge_pin($port) [list $outer $y2]
+        }
+    }
+
+    # Take the switch gates and the trigger output to the south edge on metal 4
+    foreach {port x} [list PD_REF $pd_ref_x PD_NTC $pd_ntc_x] {
+        lassign [pin xpulldown ${port}_far] - x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        set via_x [expr {$x2 - 0.3}]
+        via_stack 2 4 $via_x $y
+        rect m4 [expr {$via_x - 0.3}] [expr {$y - 0.3}] [expr {$x + $line / 2.0}] [expr {$y + 0.3}]
+        rect m4 [expr {$x - $line / 2.0}] 0 [expr {$x + $line / 2.0}] [expr {$y + 0.3}]
+        set south($port) $x
+    }
+    lassign [pin xprecharge PRE_B] - x1 y1 x2 y2
+    set x [expr {$x2 - 0.75}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    via_stack 1 4 $x $y
+    rect m4 [expr {$x - $line / 2.0}] 0 [expr {$x + $line / 2.0}] $y
+    set south(PRE_B) $x
+    lassign [pin xtrigger OUT] - x1 y1 x2 y2
+    set x [expr {$x1 + 0.4}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    via_stack 2 4 $x $y
+    rect m4 [expr {$x - $line / 2.0}] 0 [expr {$x + $line / 2.0}] $y
+    set south(TRIG) $x
+
+    # Label ports: pads to the west, logic to the south
+    lassign [pin xprecharge VDD] - - supply_y1 - supply_y2
+    port_label VDDA 1 m4 0 $supply_y1 1.0 $supply_y2
+    port_label VSS 2 m3 0 0 1.0 $bus
+    port_label SENSE 3 m4 0 $sense_low 1.0 $sense_high
+    port_label NTC 4 m4 0 [lindex $edge_pin(NTC) 0] 1.0 [lindex $edge_pin(NTC) 1]
+    port_label REF 5 m4 0 [lindex $edge_pin(REF) 0] 1.0 [lindex $edge_pin(REF) 1]
+    set index 6
+    foreach port {PRE_B PD_NTC PD_REF TRIG} {
+        set x $south($port)
+        port_label $port $index m4 [expr {$x - $line / 2.0}] 0 [expr {$x + $line / 2.0}] 1.0
+        incr index
+    }
+    puts "layout: front end [format %.1f [expr {$cap_x + $cap_width}]] x [format %.1f [expr {$cap_y + $cap_height}]] um"
+}
+
+# Write the assembly's LEF abstract beside its GDS
+proc write_abstract {cell} {
+    load $cell
+    file delete -force $cell.lef
+    lef write $cell -hide
+    if {![file exists $cell.lef] || [file size $cell.lef] == 0} {
+        puts stderr "layout: writing $cell.lef failed"
+        exit 1
+    }
+    puts "layout: wrote [file join [pwd] $cell.lef]"
+}
+
 # Draw each cell
-set cells {lobtdc_cap lobtdc_pulldown lobtdc_precharge lobtdc_schmitt}
+# The assembly places leaf cells drawn in the same run, so the leaves that it
+# needs are drawn first and kept in memory. Magic writes the high-resistance
+# poly implant (rpm) of a resistor cell only in the first GDS written in a
+# run, so the trigger and the assembly are never written in the same run.
+set leaves {lobtdc_cap lobtdc_pulldown lobtdc_precharge lobtdc_schmitt}
+set cells [concat $leaves lobtdc_frontend]
 if {[info exists env(LAYOUT_CELLS)] && $env(LAYOUT_CELLS) ne ""} {
     set cells $env(LAYOUT_CELLS)
 }
-foreach cell $cells {
+if {"lobtdc_schmitt" in $cells && "lobtdc_frontend" in $cells} {
+    puts stderr "layout: draw lobtdc_schmitt and lobtdc_frontend in separate runs, because Magic drops the resistor implant from the second GDS"
+    exit 1
+}
+set needed {}
+if {"lobtdc_frontend" in $cells} {
+    set needed [lmap leaf $leaves {expr {$leaf in $cells ? [continue] : $leaf}}]
+}
+foreach cell [concat $needed $cells] {
     if {[info commands draw_$cell] eq ""} {
         puts stderr "layout: no procedure draws $cell"
         exit 1
@@ -513,6 +865,15 @@ foreach cell $cells {
     puts "layout: drawing $cell"
     start_cell $cell
     draw_$cell
+    if {$cell in $needed} {
+        select top cell
+        dict set ::cell_box $cell [lmap value [box values] {expr {$value / 200.0}}]
+        save $cell
+        continue
+    }
     write_cell $cell
+    if {$cell eq "lobtdc_frontend"} {
+        write_abstract $cell
+    }
 }
 quit -noprompt

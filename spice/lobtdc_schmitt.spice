@@ -4,9 +4,9 @@
 
 * supply filter
 xrfilt VDD VF VSS sky130_fd_pr__res_high_po_1p41 l=1.2  ; about 0.55 kOhm, so the 62 uA crowbar at ff_hot drops only 34 mV across it
-xcfilt1 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; three gates give about 10 pF, so tau is 4.6 to 5.9 ns
-xcfilt2 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcfilt3 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcfilt1 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74  ; three gates give about 10 pF, so tau is 4.6 to 5.9 ns
+xcfilt2 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74  ; four 5 um fingers keep the channel RC near 60 ps
+xcfilt3 VSS VF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74  ; 2 drain and 3 source stripes of 0.29 x 20 um
 
 * pull-up stack and feedback
 xp1 X IN VF VF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; low Vt keeps 7 uA at the ss_cold crossing, where VDD - VL is only 0.8 V

@@ -13,10 +13,11 @@ proc fail {message} {
     exit 1
 }
 
-# Read options
-set units 165
-set width 30
-set length 30
+# Read options, with the unit count and size of the front end's size table
+source [file join $root layout sizes.tcl]
+set units [dict get $array units]
+set width [dict get $array width]
+set length [dict get $array length]
 set output spice/lobtdc_cap.spice
 if {[llength $argv] % 2} {
     fail "option without a value\n$usage"

@@ -142,9 +142,9 @@ The four front-end cells are drawn in Magic from the kit's device generators (``
 | lobtdc_precharge | 9.4 x 8.2 | 77 |
 | lobtdc_logic (routed) | 193.5 x 193.5 | 37,438 |
 
-![MIM capacitor array](layout_array.png)
+![The assembled front end, lobtdc_frontend](layout_frontend.png)
 
-![Schmitt trigger, pull-down pair and precharge switch](layout_cells.png)
+![South-west corner of lobtdc_frontend: Schmitt trigger, precharge switch, SENSE bus and pull-down pair](layout_frontend_cells.png)
 
 ## Integration
 
