@@ -804,11 +804,16 @@ proc draw_lobtdc_frontend {} {
     via_stack 1 4 $x $y
     rect m4 [expr {$x - $line / 2.0}] 0 [expr {$x + $line / 2.0}] $y
     set south(PRE_B) $x
+    # TRIG is narrow and crosses the VSS bus where it is notched to 3 um,
+    # because every femtofarad on the trigger's output slows its edge at ss_cold.
     lassign [pin xtrigger OUT] - x1 y1 x2 y2
     set x [expr {$x1 + 0.4}]
     set y [expr {($y1 + $y2) / 2.0}]
     via_stack 2 4 $x $y
-    rect m4 [expr {$x - $line / 2.0}] 0 [expr {$x + $line / 2.0}] $y
+    set trig_line 0.4
+    rect m4 [expr {$x - $trig_line / 2.0}] 0 [expr {$x + $trig_line / 2.0}] $y
+    box [expr {$x - 1.5}]um 3um [expr {$x + 1.5}]um ${bus}um
+    erase m3
     set south(TRIG) $x
 
     # Label ports: pads to the west, logic to the south
@@ -819,9 +824,9 @@ proc draw_lobtdc_frontend {} {
     port_label NTC 4 m4 0 [lindex $edge_pin(NTC) 0] 1.0 [lindex $edge_pin(NTC) 1]
     port_label REF 5 m4 0 [lindex $edge_pin(REF) 0] 1.0 [lindex $edge_pin(REF) 1]
     set index 6
-    foreach port {PRE_B PD_NTC PD_REF TRIG} {
+    foreach {port width} [list PRE_B $line PD_NTC $line PD_REF $line TRIG $trig_line] {
         set x $south($port)
-        port_label $port $index m4 [expr {$x - $line / 2.0}] 0 [expr {$x + $line / 2.0}] 1.0
+        port_label $port $index m4 [expr {$x - $width / 2.0}] 0 [expr {$x + $width / 2.0}] 1.0
         incr index
     }
     puts "layout: front end [format %.1f [expr {$cap_x + $cap_width}]] x [format %.1f [expr {$cap_y + $cap_height}]] um"

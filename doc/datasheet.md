@@ -132,14 +132,15 @@ The logic is synthesised onto sky130_fd_sc_hd and taken through the stock OpenRO
 
 ## Layout
 
-The four front-end cells are drawn in Magic from the kit's device generators (``make layout`` writes build/layout/CELL.gds). The pull-down pair is one row of 94 fingers, interdigitated as a dummy, (NTC NTC REF REF) x 23 and a dummy, with every source shared by one finger of each switch. Each cell has zero DRC errors in KLayout's and Magic's decks and matches its schematic in LVS (``signoff run signoff/lobtdc_core.toml``, which also gives the front-end cell sizes below). The logic's size is the routed die of the ``flow`` bench.
+The front end is drawn in Magic from the kit's device generators as one cell, lobtdc_frontend (``make layout`` writes build/layout/CELL.gds for it and its four leaf cells, and build/layout/lobtdc_frontend.lef). The trigger, the precharge switch and the pull-down pair sit at the south-west foot of the array's SENSE strap. SENSE, NTC, REF and VDDA are labelled on metal 4 at the west edge, which faces the pads, VSS on the metal 3 bus along the south edge, and PRE_B, PD_NTC, PD_REF and TRIG on metal 4 at the south edge, which faces the logic. The pull-down pair is one row of 94 fingers, interdigitated ABAB in pairs of fingers as a dummy, (NTC NTC REF REF) x 23 and a dummy, with every source shared by one finger of each switch. The assembly has zero DRC errors in KLayout's and Magic's decks, matches its schematic in LVS (``signoff run signoff/lobtdc_core.toml``) and has no antenna violation in Magic's check (``make antenna``). The logic's size is the routed die of the ``flow`` bench.
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| lobtdc_cap | 357.4 x 502.7 | 179,660 |
-| lobtdc_schmitt | 65.8 x 33.2 | 2,188 |
-| lobtdc_pulldown | 53.6 x 9.9 | 531 |
-| lobtdc_precharge | 9.4 x 8.2 | 77 |
+| lobtdc_frontend | 474.6 x 512.7 | 243,317 |
+| lobtdc_cap (leaf) | 357.4 x 502.7 | 179,665 |
+| lobtdc_schmitt (leaf) | 68.4 x 33.2 | 2,274 |
+| lobtdc_pulldown (leaf) | 53.4 x 9.9 | 528 |
+| lobtdc_precharge (leaf) | 9.4 x 10.0 | 94 |
 | lobtdc_logic (routed) | 193.5 x 193.5 | 37,438 |
 
 ![The assembled front end, lobtdc_frontend](layout_frontend.png)

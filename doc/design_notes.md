@@ -80,6 +80,16 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Capacitance between the plates of each MIM unit.** Magic's extraction puts 79 fF between the plates of one 30 x 30 um unit on top of the kit's device model, 13.8 pF on SENSE for the array (4.6 %). It cancels in the ratio but lengthens both discharges and the precharge energy. It is kept as extracted, because the sign-off extraction is the judge, and the model takes its C from a measurement on the extracted SENSE node.
 
+**Resistor implant lost in the assembly.** The first drawing of lobtdc_frontend failed LVS with a res_generic_po in place of the trigger's res_high_po. Magic writes the high-resistance poly implant (rpm, 86/20) of a generated resistor cell only in the first GDS that one run writes, and the trigger's own GDS had been written earlier in the same run. ``make layout`` now runs Magic once for each cell it writes, and the layout script refuses to write the trigger and the assembly in one run.
+
+**Wide metal beside narrow straps.** The fingered filter capacitors' metal 1 plate is wider than 3 um, so it needs 0.28 um to the gate-contact bar, and the first drawing had 0.16 um (15 errors in KLayout's deck, 699 in Magic's). The plate now stops 0.15 um short of the channel edge. Likewise the assembly's VSS metal 3, widened past the pull-down's ends, needs 0.4 um to the drain straps, so it starts 1 um from them.
+
+**Antenna on the trigger's gate.** With SENSE taken from the array's metal 4 down to the trigger's IN track before it met the precharge switch's drain, Magic's antenna check marked 1347 errors on metal 4: SENSE joins about 150,000 um2 of metal 4 to 8.5 um2 of gate. The trigger's IN track now meets the switch's SENSE strap on metal 2, and only then climbs to metal 3, 4 and 5, so the gate always sees the drain diffusion first. ``make antenna`` (run by ``make test``) reads 0 violations on the assembly.
+
+**Hard-coded pull-down coordinates.** The pull-down's pitches, strap spans and ring contacts were typed in for L = 0.26 um, and a length of 0.3 um shorted PD_NTC to PD_REF in LVS. Every size now comes from layout/sizes.tcl, which tests/test_sizes.tcl holds to the schematics, and every offset from the device parameters and the generated instance's edge. tests/test_pulldown_length.tcl draws the pair at 0.3 um in a copy and requires DRC and LVS to pass.
+
+**Pull-down pair not common centroid.** The pair is interdigitated ABAB in pairs of fingers, a dummy, (NTC NTC REF REF) x 23 and a dummy, and is not common centroid: the thermistor switch's centroid sits one pair of fingers (1.1 um) west of the reference switch's. A gradient along the row therefore still reaches the two switches unequally.
+
 ## Benches
 
 **Comparison read as a redirect.** In an ngspice control block, ``>`` inside ``let`` is taken as an output redirect, so the conversion deck lost its code. The deck uses ``gt``.
@@ -115,3 +125,25 @@ Each entry records a design failure met while building lobtdc, its cause and its
 ## Block decks
 
 **A missing analysis read another's vectors.** When the trigger and precharge decks' arithmetic moved into measure includes, a precharge run with the operating point alone printed cap_pf = 0, because a vector of the same name was found in another plot. Each include now opens an empty plot first and names the plot of each analysis, so a missing analysis gives no figure.
+
+## Series resistance of the discharge path
+
+Extraction is capacitance only, so the metal between the capacitor and the pins is not simulated. Its resistance is taken here by hand from the kit's sheet and via resistances (metal 1 and 2 at 0.125, metal 3 and 4 at 0.047 and metal 5 at 0.0285 Ohm per square; via 4.5, via3 3.41 Ohm a cut) and from the widths and lengths that layout/core.tcl draws. A strap that collects or delivers its current evenly along its length counts as a third of its resistance when it is fed from one end, and a twelfth when it is fed from both.
+
+| Part | Drawing | Resistance |
+|---|---|---|
+| SENSE row straps | 15 rows of metal 4, 3 um wide and 351 um long, fed along their length | 0.12 Ohm |
+| SENSE strap | metal 4 and metal 5, 15 um wide each and 503 um long, tapped 43 um from its south end | 0.18 Ohm |
+| SENSE bus | metal 5 (107 um) and metal 4 (100 um), 8 um wide, to the SENSE port | 0.23 Ohm |
+| VSS sources | 46 single via1 contacts | 0.10 Ohm |
+| VSS strap | metal 2 and metal 3, 1.6 um wide each and 53.4 um long, pinned at both ends | 0.10 Ohm |
+| VSS return | metal 3 risers of 6 um at both ends of the pair, and the 10 um VSS bus to the array's frame, in parallel | 0.44 Ohm |
+| array frame | metal 3 fill between the bottom plates | about 0.1 Ohm |
+| common to both discharges | | 1.26 Ohm |
+| pin strap (NTC or REF) | metal 4, 5 um wide and 15 um long, to the port | 0.14 Ohm |
+| pin landing | via3 array of 60 cuts | 0.06 Ohm |
+| drain strap | metal 2 of 1.6 um and metal 3 of 1.8 um, 53.4 um long, fed from one end | 0.35 Ohm |
+| drain contacts | 23 single via1 contacts | 0.20 Ohm |
+| each branch | | 0.75 Ohm |
+
+Each discharge then runs through about 2.0 Ohm of metal besides its switch, and the ratio reads high by 2.0 Ohm x (1/R_ntc - 1/R_ref). That is +0.008 % at a thermistor of 64 C (19.2 kOhm), -0.0004 % at 20 C and -0.0016 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and pinned at both ends and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). The ratio row's figures on the extracted front end leave this term out, and it is within their margin at every point.
