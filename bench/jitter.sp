@@ -1,19 +1,23 @@
 * lobtdc trigger jitter estimate
 
-.param rfast=19.2k csense=300p
+.include $ROOT/spice/lobtdc_frontend.spice
+
+.param rfast=19.2k
 * Keep the default solver because KLU gives wrong .noise results.
 .options sparse
 
-* trigger on the 64 C discharge, loaded as in the front end
+* trigger on the 64 C discharge of the drawn front end, switches held off
 vsup vdd_trig 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 vtarget target 0 dc 0 ac 1
-csense in 0 {csense}
 rsource in target {rfast}
-xdut in out vdd_trig 0 lobtdc_schmitt
+cpin in 0 5p
+xbuf_pre vdd_logic 0 0 vdd_logic vdd_logic pre_off sky130_fd_sc_hd__buf_2
+xbuf_pd 0 0 0 vdd_logic vdd_logic pd_off sky130_fd_sc_hd__buf_4
+xdut vdd_trig 0 in ntc ref pre_off pd_off pd_off out lobtdc_frontend
+cntc ntc 0 5p
+cref ref 0 5p
 xload out 0 0 vdd_logic vdd_logic buf sky130_fd_sc_hd__buf_2
-* estimated wire loads: the logic's TRIG buffer sits against the trigger's output
-cwire out 0 1f
 cnext buf 0 2f
 
 * untripped state, OUT low
@@ -29,8 +33,17 @@ let vsupply = v(vdd_logic)[0]
 let half = vsupply/2
 meas tran t50 when v(out)=half rise=1
 meas tran vl find v(in) at=t50
+
+* Take the slope at VL by a central difference over 40 ns
+let tbefore = t50 - 20n
+let tafter = t50 + 20n
+meas tran vbefore find v(in) at=tbefore
+meas tran vafter find v(in) at=tafter
+let slope = (vbefore - vafter)/40n
 set vdd_value = "$&vsupply"
 set vl_value = "$&vl"
+set slope_value = "$&slope"
+set discharge_value = "$&t50"
 
 * Step IN down from 20 mV above VL until OUT leaves the low state.
 * Low means below VDD/4, because the untripped OUT creeps up near VL.
@@ -67,12 +80,12 @@ set gain_plot = $curplot
 * Integrate from 1 kHz, because slower noise is common to the reference and
 * thermistor discharges, which lie within about 130 us, and cancels in the ratio.
 * Stop at 10 GHz, far above the output pole, where the integral has converged.
-* The band includes the kT/C of the 300 pF through the source resistor (pole near 28 kHz).
+* The band includes the kT/C of the array through the source resistor (pole near 28 kHz).
 noise v(out) vtarget dec 20 1k 10g
 set noise_plot = $curplot
 
 * Check that the poly filter resistor makes noise, about the 20 uV kT/C of 10 pF on the rail.
-noise v(xdut.vf) vtarget dec 20 1k 10g
+noise v(xdut.xtrigger.vf) vtarget dec 20 1k 10g
 set rail_plot = $curplot
 .endc
 

@@ -18,9 +18,8 @@ if outlow eq 1
 
   * divide by the slope of the discharge at VL
   let noise_uv = $noise_value*1e6
-  let tau = @rsource[resistance]*@csense[capacitance]
-  let slope_v_per_us = $vl_value/tau*1e-6
-  let t_discharge_us = tau*ln($vdd_value/$vl_value)*1e6
+  let slope_v_per_us = $slope_value*1e-6
+  let t_discharge_us = $discharge_value*1e6
   let sigma_us = noise_uv*1e-6/slope_v_per_us
   let jitter_pct = 100*sigma_us/t_discharge_us
   echo "jitter_pct is an estimate from .noise at the untripped point, divided by the 64 C slope"

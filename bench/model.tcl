@@ -90,12 +90,10 @@ cd $dir
 set benchStart [clock milliseconds]
 
 # Trigger deck: level and delay at the reference slope
-set schmittDeck [read_text [file join $root bench schmitt.sp]]
 lassign [run_deck trigger "lobtdc model bench: trigger deck at $corner" [deck_body [file join $root bench schmitt.sp]] \
-    {vl_ratio vl_ratio_fast delay_ns}] vlRatio vlRatioFast delayNs
+    {vl_ratio delay_ns slope_ref_v_per_us slope_fast_v_per_us}] vlRatio delayNs slopeRef slopeFast
 if {[catch {
-    lassign [trigger_split $vlRatio $delayNs $vlRatio $vlRatioFast \
-        [deck_param $schmittDeck rref] [deck_param $schmittDeck rfast] [deck_param $schmittDeck csense]] k triggerNs
+    lassign [trigger_split $vlRatio $delayNs [expr {$slopeRef * 1e6}] [expr {$slopeFast * 1e6}] $vdd] k triggerNs
 } message]} { fail "trigger deck: $message" }
 
 # Pull-down deck: reference switch on-resistance

@@ -70,14 +70,14 @@ proc require_figures {figures names context} {
 # delay_ns runs from that level at the 64 C slope. A fixed level with a fixed
 # delay behind it meets both: the 64 C crossing lies delay (1 - s_ref/s_fast)
 # behind the reference level, and the level lies s_ref delay above it.
-proc trigger_split {vl_ratio delay_ns vtrip_ref vtrip_fast r_ref r_fast c_deck} {
-    set slope_ref [expr {$vtrip_ref / ($r_ref * $c_deck)}]
-    set slope_fast [expr {$vtrip_fast / ($r_fast * $c_deck)}]
+# Slopes are the magnitudes in V/s that the deck measures at each crossing.
+proc trigger_split {vl_ratio delay_ns slope_ref slope_fast vsupply} {
     if {!($slope_fast > $slope_ref && $slope_ref > 0)} {
         error "trigger deck slopes out of order: reference $slope_ref, fast $slope_fast V/s"
     }
+    if {!($vsupply > 0)} { error "supply must be positive: $vsupply V" }
     set delay [expr {$delay_ns * 1e-9 / (1.0 - $slope_ref / $slope_fast)}]
-    set k [expr {$vl_ratio * (1.0 + $delay / ($r_ref * $c_deck))}]
+    set k [expr {$vl_ratio + $delay * $slope_ref / $vsupply}]
     list $k [expr {$delay * 1e9}]
 }
 

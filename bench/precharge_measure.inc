@@ -1,4 +1,4 @@
-* Precharge leakage, array capacitance and settling
+* Precharge leakage, SENSE capacitance and settling
 
 .control
 * Work in a new plot and name the plot of every vector read, so that a missing
@@ -13,7 +13,7 @@ let leak_most = (leak_low + leak_mid + abs(leak_low - leak_mid)) / 2
 let ileak_off_na = (leak_most + leak_top + abs(leak_most - leak_top)) / 2
 print ileak_off_na
 
-* Take the array capacitance from its current at 1 kHz
+* Take the SENSE capacitance from its current at 1 kHz
 let cap_pf = abs(imag({$capacitance_plot}.i(vcap_meas))) / (2 * pi * 1e3) * 1e12
 print cap_pf
 

@@ -86,6 +86,8 @@ set tripped [measure measure_jitter_tripped.sp]
 check jitter_tripped_gives_no_figure {![dict exists $tripped jitter_pct] && ![dict exists $tripped noise_uv]}
 set noPoint [measure measure_jitter_no_point.sp]
 check jitter_no_point_gives_no_figure {![dict exists $noPoint jitter_pct]}
+set noSlope [measure measure_jitter_no_slope.sp]
+check jitter_missing_slope_gives_no_figure {![dict exists $noSlope jitter_pct] && ![dict exists $noSlope slope_v_per_us]}
 set noRail [measure measure_jitter_no_rail.sp]
 check jitter_missing_rail_noise_gives_no_figure {![dict exists $noRail rail_noise_uv] && ![dict exists $noRail jitter_pct]}
 
@@ -108,8 +110,10 @@ check schmitt_delays {[near $known delay_ns 5 0.01] && [near $known delay_high_n
 check schmitt_crowbar {[near $known crowbar_peak_ua 40 0.01] && [near $known trip_current_ua 25 0.01]
     && [near $known crowbar_nj 0.99 0.0005]}
 check schmitt_filter {[near $known filter_tau_ns 5 0.001]}
+check schmitt_slopes {[near $known slope_ref_v_per_us 0.05 0.00001] && [near $known slope_fast_v_per_us 0.2 0.00001]}
 set neverTrips [measure measure_schmitt_fast_never_trips.sp]
 check schmitt_no_crossing_gives_no_figure {![dict exists $neverTrips vl_ratio_fast] && ![dict exists $neverTrips delay_ns]
+    && ![dict exists $neverTrips slope_fast_v_per_us]
     && ![dict exists $neverTrips trip_diff_mv] && [near $neverTrips filter_tau_ns 5 0.001]}
 set aboveLevel [measure measure_schmitt_fast_above_level.sp]
 check schmitt_input_above_level_gives_no_figure {![dict exists $aboveLevel delay_ns]

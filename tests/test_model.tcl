@@ -43,11 +43,14 @@ set tauRef [expr {100e3 * 300e-12}]
 set tauFast [expr {19.2e3 * 300e-12}]
 set levelRef [expr {0.35 / (1.0 + 5e-9 / $tauRef)}]
 set levelFast [expr {0.35 / (1.0 + 5e-9 / $tauFast)}]
-set measured [expr {5.0 * (1.0 - ($levelRef / $tauRef) / ($levelFast / $tauFast))}]
-lassign [trigger_split $levelRef $measured $levelRef $levelFast 100e3 19.2e3 300e-12] k delayNs
+set slopeRef [expr {$levelRef * 1.8 / $tauRef}]
+set slopeFast [expr {$levelFast * 1.8 / $tauFast}]
+set measured [expr {5.0 * (1.0 - $slopeRef / $slopeFast)}]
+lassign [trigger_split $levelRef $measured $slopeRef $slopeFast 1.8] k delayNs
 check model_split_level {[near $k 0.35 1e-9]} "(k $k)"
 check model_split_delay {[near $delayNs 5.0 1e-6]} "(delay $delayNs ns)"
-check_error model_split_slopes {trigger_split $levelRef $measured $levelRef $levelFast 19.2e3 100e3 300e-12} {*out of order*}
+check_error model_split_slopes {trigger_split $levelRef $measured $slopeFast $slopeRef 1.8} {*out of order*}
+check_error model_split_no_supply {trigger_split $levelRef $measured $slopeRef $slopeFast 0} {*must be positive*}
 
 # Capacitance from ramps with 1 nA leaking into the node: 300 pF over 1 V at 10 uA
 puts "model: capacitance from charge ramps"

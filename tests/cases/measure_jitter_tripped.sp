@@ -16,6 +16,8 @@ vtarget target 0 dc 0.5 ac 1
 .control
 set vdd_value = 1.8
 set vl_value = 0.7
+set slope_value = 121527.78
+set discharge_value = 5.44010e-6
 set vlow = 0.498
 op
 set point_plot = $curplot

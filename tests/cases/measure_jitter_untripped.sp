@@ -1,6 +1,7 @@
 jitter measurement, untripped point 2 mV above VL, gain of 10
 * expected: noise_uv 3.67359 (kT/C of 300 pF above 1 kHz), rail_noise_uv 20.3518,
-* slope_v_per_us 0.121528, t_discharge_us 5.44010, jitter_pct 5.55659e-4
+* slope_v_per_us 0.121528, t_discharge_us 5.44010 (the 64 C discharge of 300 pF
+* through 19.2 kOhm to 0.7 V), jitter_pct 5.55659e-4
 .subckt trigger_standin in out vdd vss
 * OUT is ten times IN's distance below the 0.6 V threshold
 vthreshold threshold vss 0.6
@@ -17,6 +18,8 @@ vtarget target 0 dc 0.692 ac 1
 .control
 set vdd_value = 1.8
 set vl_value = 0.7
+set slope_value = 121527.78
+set discharge_value = 5.44010e-6
 set vlow = 0.69
 op
 set point_plot = $curplot

@@ -1,11 +1,14 @@
 schmitt measurement, known slopes and edges
 * expected: vl_ratio 0.388889, vl_ratio_fast 0.388333, vh_ratio 0.4, trip_diff_mv -1,
 * delay_ns 5, delay_high_ns 6, crowbar_peak_ua 40, trip_current_ua 25, crowbar_nj 0.99,
-* filter_tau_ns 5
-.subckt rail_standin vdd vss
+* filter_tau_ns 5, slope_ref_v_per_us 0.05, slope_fast_v_per_us 0.2
+.subckt trigger_standin vdd vss
 * supply filter, 5 ns
 rfilter vdd vf 1k
 cfilter vf vss 5p
+.ends
+.subckt front_standin vdd vss
+xtrigger vdd vss trigger_standin
 .ends
 .subckt latch_standin vss
 vmaster a_634_159# vss pwl(0 0 5.5055u 0 5.5065u 1.8 15.9995u 1.8 16.0005u 0)
@@ -32,7 +35,7 @@ vbuf_rise buf_rise 0 pwl(0 1.8 7.1995u 1.8 7.2005u 0 11.9995u 0 12.0005u 1.8)
 * 25 uA on the fast supply at 5.5 us
 vsup_ref vdd_ref 0 1.8 ac 1
 iload_ref vdd_ref 0 pwl(0 10u 20u 40u 22u 10u 30u 10u 30.5u 100u 31u 10u)
-xdut_ref vdd_ref 0 rail_standin
+xdut_ref vdd_ref 0 front_standin
 vsup_fast vdd_fast 0 1.8
 iload_fast vdd_fast 0 pwl(0 0 5u 0 6u 50u 7u 0)
 

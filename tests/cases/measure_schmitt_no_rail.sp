@@ -1,10 +1,13 @@
 schmitt measurement, no rail analysis
 * expected: trip levels as in the known case, and no filter_tau_ns, though the
 * transient holds the rail node
-.subckt rail_standin vdd vss
+.subckt trigger_standin vdd vss
 * supply filter, 5 ns
 rfilter vdd vf 1k
 cfilter vf vss 5p
+.ends
+.subckt front_standin vdd vss
+xtrigger vdd vss trigger_standin
 .ends
 .subckt latch_standin vss
 vmaster a_634_159# vss pwl(0 0 5.5055u 0 5.5065u 1.8 15.9995u 1.8 16.0005u 0)
@@ -31,7 +34,7 @@ vbuf_rise buf_rise 0 pwl(0 1.8 7.1995u 1.8 7.2005u 0 11.9995u 0 12.0005u 1.8)
 * 25 uA on the fast supply at 5.5 us
 vsup_ref vdd_ref 0 1.8 ac 1
 iload_ref vdd_ref 0 pwl(0 10u 20u 40u 22u 10u 30u 10u 30.5u 100u 31u 10u)
-xdut_ref vdd_ref 0 rail_standin
+xdut_ref vdd_ref 0 front_standin
 vsup_fast vdd_fast 0 1.8
 iload_fast vdd_fast 0 pwl(0 0 5u 0 6u 50u 7u 0)
 
