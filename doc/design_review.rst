@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification, the kit's device and Liberty data, and the locked rows. A second review of the plan added the cases S1 to S4. The first cut on transistors was then reviewed with its clean-clone CI run and one conversion at tt, and the revised plan for the layout, the crossings, the model and the flow added D1 to D9. Each case below was shown by a worked example. No limit was eased.
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification, the kit's device and Liberty data, and the locked rows. A second review of the plan added the cases S1 to S4. The first cut on transistors was then reviewed with its clean-clone CI run and one conversion at tt, and the revised plan for the layout, the crossings, the model and the flow added D1 to D9. The signed-off design was then reviewed as at a tape-out review, with a clean-clone CI run, the logic bench, ratio runs on the extracted cells and idle runs with CLK held low, which added E1 to E15. The plan for timer mode was reviewed by hand calculation with short ngspice and Liberty look-ups, which added F1 to F9. Each case below was shown by a worked example. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A model that takes C from the MIM array alone is 0.69 to 0.88 % faster than the transistors.
      - serious
      - The model's C is the whole loaded SENSE capacitance, measured on the front end with its pin loads.
-     - ``model`` bench at every corner, which prints c_pf beside c_mim_pf. On the extracted cells the loaded C is 7 to 9 % above the 165 MIM units alone (324.2 against 300.0 pF at tt), more than the plan's estimate, because the array's own wiring adds 13.8 pF and the SENSE and idle NTC pins 5 pF each. The agreement row holds within 0.01 % at every corner.
+     - ``model`` bench at every corner, which prints c_pf beside c_mim_pf. On the extracted cells the loaded C is 7 to 9 % above the 165 MIM units alone (324.2 against 300.0 pF at tt), more than the plan's estimate. Of the 13.8 pF that extraction adds between the plates, about 13.0 pF is Magic's metal 4 over metal 3 rule applied through each unit's top plate (79 fF a unit), not wiring, and the SENSE and idle NTC pins add 5 pF each. The plate term is kept as a stated conservative bias of about 4 % on C (E5). The agreement row holds within 0.01 % at every corner.
    * - R8
      - The idle figure left out the logic, which d_cosim runs with no supply current.
      - minor
@@ -127,3 +127,123 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - serious
      - No model parameter comes from the figure it is compared on. C comes from a charge or AC measurement on SENSE, Ron from the pull-down deck, VL and t_d from the trigger deck.
      - ``model`` bench at every corner, and the planted fault precharge_leakage_slip (a precharge switch drawn at minimum length in regular Vt), whose leakage the model has no term for, which fails model_agreement at ff_hot (0.61 %).
+   * - E1
+     - After VALID every flop was still clocked, 11.4 pJ a cycle at 32 MHz, about 0.37 mW for as long as the host leaves EN high.
+     - serious
+     - The logic stops its own clock once CODE is loaded.
+     - @E1
+   * - E2
+     - The logic took 34.6 nJ of a 38.3 nJ reading. The divider, reference count, search and CODE registers (71 flops) cost 17.9 nJ for about 34 cycles of work, and the table's index walked with the precharge timer.
+     - serious
+     - A kit clock gate for each register group, enabled in its own steps, the table's index held at 0 outside the search.
+     - @E2
+   * - E3
+     - The agreement row compares the raw reference time, which t_d and Ron barely move. A t_d ten times too long moves it by 0.22 % and passes, while the model's ratio error at thermistor 64 C goes from 0.12 % to 1.05 %.
+     - serious
+     - The project's own row in signoff/lobtdc.toml holds the model's signed ratio error at thermistor 64 C against the transistors' within 0.05 percentage points at every corner.
+     - @E3
+   * - E4
+     - The front end was never drawn as one cell, so its wiring between the cells was estimated, and nothing checked antennas. SENSE joins about 150,000 um2 of metal 4 in the array to 8.5 um2 of trigger gate.
+     - serious
+     - lobtdc_frontend is drawn by layout/core.tcl and simulated extracted in every bench, with an antenna check in CI and the assembly's LEF abstract.
+     - @E4
+   * - E5
+     - About 13.0 of the 13.8 pF that extraction puts between the MIM plates is Magic's metal 4 over metal 3 rule applied through each unit's top plate (79 fF a unit, 165 units), and the records called it wiring.
+     - minor
+     - Records corrected. It is kept as a stated conservative bias of about 4 % on C, which cancels in the ratio.
+     - Design notes (Layout), R7 above.
+   * - E6
+     - The strap resistance of the discharge path was not in the netlist. The pull-down's VSS strap (metal 2, one pin, about 4 Ohm) and the SENSE strap (about 5 Ohm) are common to both discharges and add R_s/R_ntc, 0.02 to 0.04 % at thermistor 64 C, to a worst 0.269 %.
+     - serious (margin)
+     - VSS strap doubled in metal 3 and pinned at both ends, SENSE widened, each branch's resistance and ratio share written by hand calculation.
+     - @E6
+   * - E7
+     - The trigger's filter capacitors had 20 um channels, whose RC of about 1 ns at ss_cold the transistor model leaves out.
+     - minor
+     - Fingers of 5 um channel length or less, same area.
+     - @E7
+   * - E8
+     - The precharge cell had no substrate ring, so a collapsing VDDA with SENSE charged forward-biases its drain into the substrate next to the trigger.
+     - minor
+     - A VSS substrate ring around its n-well.
+     - @E8
+   * - E9
+     - Hard-coded coordinates in layout/core.tcl. A pull-down length of 0.3 um shorted PD_NTC to PD_REF.
+     - minor
+     - Pitches and offsets derived from the device parameters and one shared table.
+     - @E9
+   * - E10
+     - The PD_REF driver's delay that the model adds to t_d was measured in the reference deck that the model is compared with.
+     - minor
+     - Measured in the pull-down deck.
+     - @E10
+   * - E11
+     - The flow accepted unconstrained endpoints, fixed its core count at 4 and printed its figures before its annotation check could fail.
+     - minor
+     - The flow fails on unconstrained endpoints, takes the core count from the machine and prints its figures only after every check.
+     - @E11
+   * - E12
+     - Each 5 fF on TRIG adds about 3 ns at ss_cold (0.045 % of ratio at 64 C), and nothing bounded the routed TRIG load.
+     - minor
+     - A fixed input buffer at the macro's edge facing the trigger. The flow prints the routed TRIG capacitance beside the benches' load.
+     - @E12
+   * - E13
+     - Readings beyond the table clamp to -127 or +127 with VALID high, so a partly shorted thermistor (805 Ohm) reads as a valid 93.5 C.
+     - minor
+     - The datasheet states that -127 and +127 mean a reading at or beyond the table's end.
+     - Datasheet (Reading a temperature), ``logic`` bench cases at the table's ends.
+   * - E14
+     - CI took 48 to 56 minutes against its 30. The ratio deck ran the reference discharge twice at a 1 ns step, over 5 minutes a run at thermistor -6 C, and a fault reran a 10-sample row.
+     - minor
+     - One transient a ratio run, its step chosen by comparison with the 1 ns deck, and faults aimed at the shortest bench that catches them.
+     - @E14
+   * - E15
+     - The idle deck simulates the synthesised netlist (1,105 cells), not the routed one with its clock tree and hold buffers, so its leakage reads low.
+     - minor
+     - The sleep and idle decks take the routed netlists once both macros go through the flow.
+     - Later work: timer mode's sleep deck and the idle deck on the routed netlists. Not covered yet.
+   * - F1
+     - TIMER low cleared the whole always-on macro, which host mode needs, so with TIMER tied low EN would not power the conversion logic and conv would read no code.
+     - serious
+     - Two clears: TIMER low clears the timer's own registers, EN low while TIMER is low and TIMER rising clear the host path and the shared registers. The cosim wrapper applies both at its first evaluation.
+     - Later work (timer mode): conv with both macros and the switch in the circuit, the Icarus reset test of both macros from X, and the logic bench. Not covered yet.
+   * - F2
+     - Nothing timed the logic where it is slowest. At the kit's ss_n40C_1v35 Liberty the routed logic missed 32 MHz by 14.8 ns on its CODE path, and a plain ring oscillator spans 5.7:1 over the corners.
+     - serious
+     - The flow times the logic at ss_n40C_1v35 and ff_n40C_1v95 at 64 MHz with the divider and search as two-cycle paths, and a locked row holds the ring oscillator between 25 and 64 MHz.
+     - @F2
+   * - F3
+     - The switch's budgets conflicted: 20 mV of drop needs about 42 um of hvt PMOS, whose in-rush at ff is 9.3 mA against 5 mA, and a plain pfet_01v8 at minimum length leaks 14 nA/um at ff, 64 C.
+     - minor
+     - A staged header, hvt or L of at least 0.5 um.
+     - Later work (timer mode): switch deck at every corner, sleep rows. Not covered yet.
+   * - F4
+     - The passives alone move the wake-up period by +32 % and -26 %, which used up a 30 % budget.
+     - minor
+     - The nominal period is centred about 3 % short, the active parts get 8 %, and the locked row is 40 %.
+     - Later work (timer mode): wake_interval row. Not covered yet.
+   * - F5
+     - At 20 MHz and ff_hot the counts give 0.53 C of transfer error, past the 0.5 C stretch.
+     - minor
+     - The ring oscillator runs at 25 MHz or more, and the model bench takes the worse transfer error of 32 MHz and the ring's measured frequency.
+     - Later work (timer mode): ring_frequency row, model bench. Not covered yet.
+   * - F6
+     - The always-on macro needs about 52 flops, not 40, so the sleep figure from the Liberty's leakage would be about 225 nA.
+     - minor
+     - Leakage budgeted from the transistors (about 50 nA at ff, 64 C), and the host delay counter shares the prescaler's low bits.
+     - Later work (timer mode): sleep rows. Not covered yet.
+   * - F7
+     - The plan said the switch brings the enable-low current near 20 nA at the fast corner, but the always-on macro alone leaks about 50 nA there.
+     - minor
+     - The host-mode stretch row is expected to be met at tt and missed at ff.
+     - Later work (timer mode): idle row. Not covered yet.
+   * - F8
+     - A sleep deck that passes through a reading with the logic as kit-cell transistors takes 80 to 150 minutes.
+     - minor
+     - The first reading comes one interval after TIMER rises, and the sleep deck measures in that first interval.
+     - Later work (timer mode): sleep rows, the timer bench's printed interval. Not covered yet.
+   * - F9
+     - At 256 Hz no settled period can end within 5 ms at ss_cold, and the start-up row covered supply ramps only.
+     - minor
+     - 1024 Hz, and the start-up row also runs ENABLE rising on a settled supply.
+     - Later work (timer mode): wake_startup row at its three cases. Not covered yet.

@@ -65,7 +65,7 @@ While EN is low, the reference pull-down holds SENSE and both pins at 0 V, CODE 
 
 A count N is floor(t / Tclk), with t from the clock edge that turns the pull-down on to the rise of TRIG, less the two cycles of the TRIG synchroniser. The factors 2N + 1 centre the quantisation. Read CODE on or after the rising edge of VALID. It stays valid until you drop EN. To take another reading, drop EN for at least two CLK cycles and raise it again.
 
-A reading fails, and gives CODE 0x80 with VALID high, when the thermistor count is below 8 (shorted thermistor, far above 150 C) or saturates at 65535 (open thermistor, or below about -40 C), or when the reference count lies outside 256 to 4095 (reference open or shorted, or a wrong clock). Codes beyond the table clamp to -127 and +127 (-33.5 and +93.5 C). The specification holds from -6 to 64 C.
+A reading fails, and gives CODE 0x80 with VALID high, when the thermistor count is below 8 (shorted thermistor, far above 150 C) or saturates at 65535 (open thermistor, or below about -40 C), or when the reference count lies outside 256 to 4095 (reference open or shorted, or a wrong clock). Codes beyond the table clamp to -127 and +127 (-33.5 and +93.5 C), and VALID still rises. A CODE of -127 or +127 therefore means a reading at or beyond the end of the table, not a temperature of exactly -33.5 or +93.5 C. Note that a partly shorted thermistor reads +127 with VALID high (805 Ohm already does), so treat +127 as a fault unless the board can really be that hot. The specification holds from -6 to 64 C.
 
 ### EN and supply rules
 

@@ -78,7 +78,7 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Trip level high at the skewed corner.** VL/VDD reaches 0.469 at fs, 1.4 V, against the block budget of 0.25 to 0.45, and 0.388 at sf (``make crossings``). VL follows the standard-threshold feedback PMOS xp3 against the low-threshold xp1, whose thresholds do not track across the skewed corners. No row is missed there, because a higher VL only shortens both discharges, so it is listed in signoff/pending.
 
-**Capacitance between the plates of each MIM unit.** Magic's extraction puts 79 fF between the plates of one 30 x 30 um unit on top of the kit's device model, 13.8 pF on SENSE for the array (4.6 %). It cancels in the ratio but lengthens both discharges and the precharge energy. It is kept as extracted, because the sign-off extraction is the judge, and the model takes its C from a measurement on the extracted SENSE node.
+**Capacitance between the plates of each MIM unit.** Magic's extraction puts 79 fF between the plates of one 30 x 30 um unit on top of the kit's device model, 13.8 pF on SENSE for the array (4.6 %). It cancels in the ratio but lengthens both discharges and the precharge energy. It is not wiring: about 13.0 pF of it is Magic's metal 4 over metal 3 rule applied through the capacitor's top plate. It is kept as extracted, as a stated conservative bias of about 4 % on C, because the sign-off extraction is the judge, and the model takes its C from a measurement on the extracted SENSE node.
 
 ## Benches
 
