@@ -10,7 +10,8 @@ all:
 include $(sort $(wildcard mk/*.mk))
 
 # Run one conversion at the typical corner
-demo: all
+# It needs the Verilator logic and the drawn front end, not the synthesised netlist.
+demo: cosim layout
 	signoff sim $(CONFIG) conv --corner tt
 
 test: all
