@@ -115,3 +115,5 @@ Each entry records a design failure met while building lobtdc, its cause and its
 ## Block decks
 
 **A missing analysis read another's vectors.** When the trigger and precharge decks' arithmetic moved into measure includes, a precharge run with the operating point alone printed cap_pf = 0, because a vector of the same name was found in another plot. Each include now opens an empty plot first and names the plot of each analysis, so a missing analysis gives no figure.
+
+**Block decks lost their cells with the assembly.** Once the front end is drawn as one cell, signoff supplies lobtdc_frontend alone, because a listed parent hides its children, and a deck that names lobtdc_schmitt or lobtdc_precharge would find no cell. The trigger, jitter and precharge decks now drive the trigger and the precharge switch through the front end's own ports, with the other switches held off by kit buffers. The trigger then sees the array and the wiring of the drawn SENSE node instead of an ideal 300 pF, so the model can no longer take the discharge slopes from the deck's resistor and capacitor values. The trigger deck measures both slopes where IN crosses each trip level, by a central difference over 40 ns, since ngspice's meas has no working derivative (``deriv`` reports that it is not supported), and the jitter deck takes its slope and discharge time from its own transient in the same way.
