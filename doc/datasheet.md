@@ -132,7 +132,28 @@ The logic is synthesised onto sky130_fd_sc_hd and taken through the stock OpenRO
 
 ## Layout
 
-The front end is drawn in Magic from the kit's device generators as one cell, lobtdc_frontend (``make layout`` writes build/layout/CELL.gds for it and its four leaf cells, and build/layout/lobtdc_frontend.lef). The trigger, the precharge switch and the pull-down pair sit at the south-west foot of the array's SENSE strap. SENSE, NTC, REF and VDDA are labelled on metal 4 at the west edge, which faces the pads, VSS on the metal 3 bus along the south edge, and PRE_B, PD_NTC, PD_REF and TRIG on metal 4 at the south edge, which faces the logic. The pull-down pair is one row of 94 fingers, interdigitated ABAB in pairs of fingers as a dummy, (NTC NTC REF REF) x 23 and a dummy, with every source shared by one finger of each switch. The assembly has zero DRC errors in KLayout's and Magic's decks, matches its schematic in LVS (``signoff run signoff/lobtdc_core.toml``) and has no antenna violation in Magic's check (``make antenna``). The logic's size is the routed die of the ``flow`` bench.
+The front end is drawn in Magic from the kit's device generators as one cell, lobtdc_frontend. The trigger, the precharge switch and the pull-down pair sit at the south-west foot of the array's SENSE strap. The analog ports face the pads on the west edge and the switch controls face the logic on the south edge. The pull-down pair is one row of 94 fingers, interdigitated ABAB in pairs of fingers as a dummy, (NTC NTC REF REF) x 23 and a dummy, with every source shared by one finger of each switch. The assembly has zero DRC errors in KLayout's and Magic's decks, matches its schematic in LVS and has a LEF abstract that covers every shape (``signoff run signoff/lobtdc_core.toml``). Magic's antenna check finds no violation on it (``make antenna``). The logic's size is the routed die of the ``flow`` bench.
+
+| Port | Layer | Edge (from the lower left corner, um) |
+|---|---|---|
+| VDDA | metal 4 | west, y 17.1 to 19.7 |
+| VSS | metal 3 | west, y 0 to 10, the end of the VSS bus |
+| SENSE | metal 4 | west, y 49.3 to 57.3 |
+| REF | metal 4 | west, y 59.1 to 64.1 |
+| NTC | metal 4 | west, y 66.3 to 71.3 |
+| PRE_B | metal 4 | south, x 17.3 to 17.9 |
+| TRIG | metal 4 | south, x 30.3 to 30.7 |
+| PD_REF | metal 4 | south, x 101.6 to 102.2 |
+| PD_NTC | metal 4 | south, x 103.6 to 104.2 |
+
+The views of the front end are listed below. Build files are not committed, and ``make layout`` writes the GDS of each leaf cell beside the assembly's.
+
+| View | File | Made by |
+|---|---|---|
+| Layout (GDS) | build/layout/lobtdc_frontend.gds | ``make layout`` |
+| Abstract (LEF, CLASS BLOCK) | build/layout/lobtdc_frontend.lef | ``make layout`` |
+| Schematic | spice/lobtdc_frontend.spice and its four leaf cells | written by hand |
+| Extracted netlist (capacitance only) | build/extracted/lobtdc_frontend.spice | ``signoff extract signoff/lobtdc_core.toml lobtdc_frontend`` |
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
@@ -143,9 +164,9 @@ The front end is drawn in Magic from the kit's device generators as one cell, lo
 | lobtdc_precharge (leaf) | 9.4 x 10.0 | 94 |
 | lobtdc_logic (routed) | 193.5 x 193.5 | 37,438 |
 
-![The assembled front end, lobtdc_frontend](layout_frontend.png)
+![The assembled front end, lobtdc_frontend, drawn from the GDS of make layout by make layout-picture](layout_frontend.png)
 
-![South-west corner of lobtdc_frontend: Schmitt trigger, precharge switch, SENSE bus and pull-down pair](layout_frontend_cells.png)
+![South-west corner of lobtdc_frontend (Schmitt trigger, precharge switch, SENSE bus and pull-down pair), drawn from the GDS of make layout by make layout-picture](layout_frontend_cells.png)
 
 ## Integration
 
