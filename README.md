@@ -78,7 +78,7 @@ make test
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and lobtdc_frontend.spice that wires them; lobtdc_cap.spice is written by tools/cap_array.tcl |
-| layout/ | core.tcl, which draws the four front-end cells in Magic from the kit's device generators (`make layout`) |
+| layout/ | core.tcl, which draws the four front-end cells and their assembly lobtdc_frontend with its LEF in Magic from the kit's device generators (`make layout`), sizes.tcl, the size table that the schematics are held to, and antenna.tcl, Magic's antenna check (`make antenna`) |
 | rtl/ | the logic in SystemVerilog; lobtdc_table.sv is written by tools/table.tcl |
 | bench/ | ngspice testbenches, the model bench and the logic bench that `signoff` runs |
 | model/ | the real-number model of the front end in SystemVerilog |
