@@ -90,6 +90,12 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Pull-down pair not common centroid.** The pair is interdigitated ABAB in pairs of fingers, a dummy, (NTC NTC REF REF) x 23 and a dummy, and is not common centroid: the thermistor switch's centroid sits one pair of fingers (1.1 um) west of the reference switch's. A gradient along the row therefore still reaches the two switches unequally.
 
+**Pull-down deck without its cell.** With the assembly alone listed in signoff/lobtdc.toml, the pull-down deck stopped at "unknown subckt ... lobtdc_pulldown", because signoff supplied lobtdc_frontend alone. The model bench's charge deck names lobtdc_cap alone in the same way. The pull-down pair and the array are now listed beside the assembly, each extracted from its own GDS, and the assembly is still extracted whole. The crossings configuration lists the pull-down pair likewise.
+
+**Trigger's filter node in the model bench.** In the flat extraction of the assembly the trigger's filter node is xdut_ref.xtrigger_vf, and signoff renames the probe xdut_ref.xtrigger.vf to match in a plain deck and its measure include. The model bench builds its own trigger deck from the same files, where nothing renames the probe, so that deck stops at "RHS db(v(xdut_ref.xtrigger.vf)) invalid" at every corner. A label in the layout cannot mend it, because the flat netlist has no level between the front end's instance and the node. The model bench must rename the node as signoff does before it runs a deck, and until then it gives no figure.
+
+**Pin-load fault lost with the wire loads.** tests/faults/ntc_pin_load_slip.patch planted its fault in the estimated wire load on the NTC pin in spice/lobtdc_frontend.spice. Those loads were removed when the front end was drawn, so the patch no longer applies, and the fault needs a new place in the drawn front end.
+
 ## Benches
 
 **Comparison read as a redirect.** In an ngspice control block, ``>`` inside ``let`` is taken as an output redirect, so the conversion deck lost its code. The deck uses ``gt``.
@@ -148,4 +154,4 @@ Extraction is capacitance only, so the metal between the capacitor and the pins 
 | drain contacts | 23 single via1 contacts | 0.20 Ohm |
 | each branch | | 0.75 Ohm |
 
-Each discharge then runs through about 2.0 Ohm of metal besides its switch, and the ratio reads high by 2.0 Ohm x (1/R_ntc - 1/R_ref). That is +0.008 % at a thermistor of 64 C (19.2 kOhm), -0.0004 % at 20 C and -0.0016 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and pinned at both ends and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). The ratio row's figures on the extracted front end leave this term out, and it is within their margin at every point.
+Each discharge then runs through about 2.0 Ohm of metal besides its switch, and the ratio reads high by 2.0 Ohm x (1/R_ntc - 1/R_ref). That is +0.008 % at a thermistor of 64 C (19.2 kOhm), -0.0004 % at 20 C and -0.0016 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and pinned at both ends and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). The ratio row's figures on the extracted front end leave this term out. Its worst point in the run of signoff/lobtdc_core.toml on the extracted assembly is 0.288 % (ss_rc_low_cold, 1.4 V, thermistor 64 C, error positive), so the term would bring it to about 0.296 %, under the 0.3 % limit by only 0.004 %.
