@@ -186,12 +186,14 @@ No block is a feedback amplifier or self-biased, so no stability or start-up row
 
 ## Open items
 
-Both sign-off runs (signoff/lobtdc.toml and signoff/lobtdc_core.toml) end with SIGNOFF PASS in the CI run above, and every row of the specification is met. The items below are still open. Each is listed in signoff/pending, which CI prints, and none of them is a row that gates the sign-off.
+Both sign-off runs (signoff/lobtdc.toml and signoff/lobtdc_core.toml) ended with SIGNOFF PASS in the CI run above, which came before the front end was assembled into one cell. On the assembled front end, ``signoff run signoff/lobtdc_core.toml`` ends with SIGNOFF PASS, with DRC, LVS, the LEF and the ratio row at its 36 points (worst 0.288 % at ss_rc_low_cold, 1.4 V, thermistor 64 C). The items below are still open. The first three are listed in signoff/pending, which CI prints, and gate nothing. The last two are not listed, and signoff/lobtdc.toml cannot pass until they are mended.
 
 | Item | Status |
 |---|---|
 | Current with EN low at 64 C (stretch row) | 303 nA at tt and up to 325 nA at ff_hot, against 20 nA. Most of it is the clock gate's CLK input, which keeps toggling while EN is low. The hub must stop CLK while EN is low, and the logic's supply must be switched off, to come near 20 nA. The row is a stretch row and gates nothing. |
 | Trigger trip level at the skewed corner | VL/VDD reaches 0.470 at fs, 1.4 V, -6 C (``make crossings``, extracted cells), above the block budget of 0.45. No row is missed there, because a higher VL only shortens both discharges. |
 | Row labels of the sign-off table | signoff's table labels the rows of lobtdc.toml "met on the schematic", although every run simulates the extracted netlists of the four cells. This is a fault of the sign-off command's report, listed as a tool item. |
+| Model bench on the assembled front end | The model bench builds its own trigger deck, which probes the trigger's filter node by its schematic name (xdut_ref.xtrigger.vf). The flat extraction of the assembly names it xdut_ref.xtrigger_vf, and signoff renames such probes in plain decks only, so the bench stops and model_agreement and transfer_error are not measured. |
+| Planted pin-load fault | ntc_pin_load_slip was planted in an estimated wire load on the NTC pin, which the drawn front end no longer has, so its patch does not apply. |
 
 The trigger also misses its own block budgets for delay (5 ns), crowbar current and trip shift at most corners and crossings. These budgets feed the ratio row, which holds at every corner, supply and thermistor temperature.
