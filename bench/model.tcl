@@ -61,7 +61,7 @@ proc kit_subckts {body} {
     return $cells
 }
 
-# Run one deck on the corner's models and the extracted cells, and read its figures
+# Run one deck on the corner's models and the netlist, and read its figures
 proc run_deck {name title body names {extra ""}} {
     set body [string map [list {$ROOT} $::root] $body]
     write_text [file join $::dir $name.kit.spice] [kit_subckts $body]$extra
@@ -80,75 +80,93 @@ proc run_deck {name title body names {extra ""}} {
     return $values
 }
 
-# Strip a deck's title line, which the run's own title replaces
-proc deck_body {path} {
+# Strip a deck's title line, which the run's own title replaces, and its copy
+# of the front end where the netlist holds the front end itself
+proc deck_body {path {frontend 1}} {
     set text [read_text $path]
-    string range $text [expr {[string first \n $text] + 1}] end
+    set text [string range $text [expr {[string first \n $text] + 1}] end]
+    if {$frontend && $::netlistHasFrontend} {
+        set line ".include \$ROOT/spice/lobtdc_frontend.spice\n"
+        if {[string first $line $text] < 0} { fail "$path does not include the front end as '[string trim $line]'" }
+        set text [string map [list $line ""] $text]
+    }
+    return $text
 }
+
+# Read the cells that signoff supplies, with the front end's own netlist where they are its leaves
+if {[catch {spice_subckts [read_text $::env(SIGNOFF_NETLIST)]} cells]} { fail "SIGNOFF_NETLIST: $cells" }
+set netlistHasFrontend [dict exists $cells lobtdc_frontend]
+if {!$netlistHasFrontend} {
+    if {[catch {spice_subckts [read_text [file join $root spice lobtdc_frontend.spice]]} frontend]} {
+        fail "spice/lobtdc_frontend.spice: $frontend"
+    }
+    set cells [dict merge $cells $frontend]
+}
+puts [format "model: front end from %s" [expr {$netlistHasFrontend ? "the netlist" : "spice/lobtdc_frontend.spice over the netlist's leaf cells"}]]
 
 cd $dir
 set benchStart [clock milliseconds]
 
 # Trigger deck: level and delay at the reference slope
 set schmittDeck [read_text [file join $root bench schmitt.sp]]
-lassign [run_deck trigger "lobtdc model bench: trigger deck at $corner" [deck_body [file join $root bench schmitt.sp]] \
+lassign [run_deck trigger "lobtdc model bench: trigger deck at $corner" [deck_body [file join $root bench schmitt.sp] 0] \
     {vl_ratio vl_ratio_fast delay_ns}] vlRatio vlRatioFast delayNs
 if {[catch {
     lassign [trigger_split $vlRatio $delayNs $vlRatio $vlRatioFast \
         [deck_param $schmittDeck rref] [deck_param $schmittDeck rfast] [deck_param $schmittDeck csense]] k triggerNs
 } message]} { fail "trigger deck: $message" }
 
-# Pull-down deck: reference switch on-resistance
+# Pull-down deck: reference switch on-resistance and its driver's delay
 lassign [run_deck pulldown "lobtdc model bench: pull-down deck at $corner" [deck_body [file join $root bench pulldown.sp]] \
-    {ron_ref_ohm}] ron
+    {ron_ref_ohm driver_delay_ns}] ron driverNs
 
-# Gather the MIM units of the extracted array, without its wiring
-set units {}
-set inArray 0
-foreach line [split [read_text $::env(SIGNOFF_NETLIST)] \n] {
-    if {[regexp -nocase {^\s*\.subckt\s+lobtdc_cap\s} $line]} {
-        set inArray 1
-    } elseif {$inArray && [regexp -nocase {^\s*\.ends} $line]} {
-        set inArray 0
-    } elseif {$inArray && [regexp -nocase {^\s*x\S*\s+sense\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s} $line]} {
-        lappend units $line
-    }
-}
-if {![llength $units]} { fail "the netlist's lobtdc_cap holds no cap_mim_m3_1 unit from SENSE to VSS" }
-set unitCell ".subckt model_mim_units SENSE VSS\n[join $units \n]\n.ends model_mim_units\n"
-puts "model: [llength $units] MIM units in the extracted array"
+# Gather the MIM units of the front end's array, without its wiring
+if {[catch {
+    lassign [mim_array [mim_units $cells lobtdc_frontend]] topNet bottomNet unitParameters others
+} message]} { fail "front end's MIM array: $message" }
+set unitCell [mim_subckt model_mim_units $unitParameters]
+puts "model: [llength $unitParameters] MIM units from $topNet to $bottomNet, $others other MIM units left out"
 
-# Charge ramps: loaded SENSE node, the array cell and its MIM units alone
+# Charge ramps: loaded SENSE node, a bare front end and its MIM units alone
 set chargeBody [deck_body [file join $root bench model_charge.sp]]
 set pattern ".param kl=0.35\n"
 if {[string first $pattern $chargeBody] < 0} { fail "bench/model_charge.sp has no line '.param kl=0.35'" }
 set chargeBody [string map [list $pattern [format ".param kl=%.9f\n" $k]] $chargeBody]
 lassign [run_deck charge "lobtdc model bench: charge ramps at $corner" $chargeBody \
     {sense_charge_down sense_time_down sense_charge_up sense_time_up
-     array_charge_down array_time_down array_charge_up array_time_up
+     bare_charge_down bare_time_down bare_charge_up bare_time_up
      mim_charge_down mim_time_down mim_charge_up mim_time_up window} $unitCell] \
-    senseDown senseTimeDown senseUp senseTimeUp arrayDown arrayTimeDown arrayUp arrayTimeUp \
+    senseDown senseTimeDown senseUp senseTimeUp bareDown bareTimeDown bareUp bareTimeUp \
     mimDown mimTimeDown mimUp mimTimeUp window
 if {[catch {
     lassign [ramp_capacitance $senseDown $senseTimeDown $senseUp $senseTimeUp $window] capacitance leakage
-    lassign [ramp_capacitance $arrayDown $arrayTimeDown $arrayUp $arrayTimeUp $window] arrayCapacitance
+    lassign [ramp_capacitance $bareDown $bareTimeDown $bareUp $bareTimeUp $window] bareCapacitance
     lassign [ramp_capacitance $mimDown $mimTimeDown $mimUp $mimTimeUp $window] mimCapacitance
 } message]} { fail "charge deck: $message" }
 
-# Transistor reference discharge: the ratio deck's circuit, reference part only
-set ratioText [deck_body [file join $root bench ratio.sp]]
-set controlAt [string first "\n.control" $ratioText]
-if {$controlAt < 0} { fail "bench/ratio.sp has no .control block" }
-set referenceBody "[string range $ratioText 0 $controlAt][read_text [file join $root bench model_reference.inc]].end\n"
-lassign [run_deck reference "lobtdc model bench: reference discharge at $corner" $referenceBody \
-    {reference_time_us driver_delay_ns precharge_ratio}] referenceUs driverNs prechargeRatio
+# Transistor discharges: the ratio deck with the thermistor at 64 C
+set thermistorC 64
+set ratioBody [deck_body [file join $root bench ratio.sp]]
+set pattern ".param tntc=20\n"
+if {[string first $pattern $ratioBody] < 0} { fail "bench/ratio.sp has no line '.param tntc=20'" }
+set ratioBody [string map [list $pattern ".param tntc=$thermistorC\n"] $ratioBody]
+set endAt [string last "\n.end" $ratioBody]
+if {$endAt < 0} { fail "bench/ratio.sp has no .end" }
+set ratioBody "[string range $ratioBody 0 $endAt][read_text [file join $root bench model_reference.inc]].end\n"
+lassign [run_deck ratio "lobtdc model bench: ratio deck at $corner, thermistor at $thermistorC C" $ratioBody \
+    {t_ref_us t_ntc_us ratio_error_signed_pct precharge_ratio}] referenceUs thermistorUs transistorRatioError prechargeRatio
 
-# Model reference time against the transistors'
-# The driver delay is in the transistor time, which starts at the driver's input.
+# Model times and ratio error against the transistors'
+# The driver delay is in the transistor times, which start at the driver's input.
 set delayNs [expr {$triggerNs + $driverNs}]
-if {[catch {deck_param $ratioText rref} referenceOhm]} { fail "bench/ratio.sp: $referenceOhm" }
-set modelUs [expr {[model_reference_time $referenceOhm $ron $capacitance $k $delayNs] * 1e6}]
-set timeError [time_error_pct $modelUs $referenceUs]
+if {[catch {deck_param [read_text [file join $root bench ratio.sp]] rref} referenceOhm]} { fail "bench/ratio.sp: $referenceOhm" }
+set thermistorOhm [thermistor_ohm $thermistorC]
+if {[catch {
+    set modelUs [expr {[model_discharge_time $referenceOhm $ron $capacitance $k $vdd $delayNs] * 1e6}]
+    set timeError [time_error_pct $modelUs $referenceUs]
+    set modelRatioError [model_ratio_error_pct $thermistorOhm $referenceOhm $ron $capacitance $k $vdd $delayNs]
+    set ratioDifference [expr {$transistorRatioError - $modelRatioError}]
+} message]} { fail "model arithmetic: $message" }
 
 # Transfer sweep of the real RTL around the model
 set first -6.0
@@ -185,11 +203,11 @@ write_sweep_csv transfer.csv $rows
 puts [format "model: sweep done in %.0f s" [expr {([clock milliseconds] - $sweepStart) / 1000.0}]]
 puts [format "model: bench done in %.0f s" [expr {([clock milliseconds] - $benchStart) / 1000.0}]]
 
-# Figures; the row judges the reference time error's magnitude, and the signed one is printed beside it
+# Figures; the rows judge the magnitudes, and the signed figures are printed beside them
 puts [format "k = %.7f" $k]
 puts [format "ron_ohm = %.4f" $ron]
 puts [format "c_pf = %.4f" [expr {$capacitance * 1e12}]]
-puts [format "c_array_cell_pf = %.4f" [expr {$arrayCapacitance * 1e12}]]
+puts [format "c_frontend_pf = %.4f" [expr {$bareCapacitance * 1e12}]]
 puts [format "c_mim_pf = %.4f" [expr {$mimCapacitance * 1e12}]]
 puts [format "c_over_mim = %.5f" [expr {$capacitance / $mimCapacitance}]]
 puts [format "sense_leakage_na = %.3f" [expr {$leakage * 1e9}]]
@@ -200,6 +218,11 @@ puts [format "ref_time_model_us = %.5f" $modelUs]
 puts [format "ref_time_transistors_us = %.5f" $referenceUs]
 puts [format "ref_time_error_signed_pct = %.4f" $timeError]
 puts [format "ref_time_error_pct = %.4f" [expr {abs($timeError)}]]
+puts [format "ntc_time_transistors_us = %.5f" $thermistorUs]
+puts [format "ratio_error_transistors_pct = %.4f" $transistorRatioError]
+puts [format "ratio_error_model_pct = %.4f" $modelRatioError]
+puts [format "ratio_error_difference_signed_pct = %.4f" $ratioDifference]
+puts [format "ratio_error_difference_pct = %.4f" [expr {abs($ratioDifference)}]]
 puts [format "transfer_error_c = %.4f" [dict get $summary worst]]
 puts [format "transfer_offset_c = %.4f" [dict get $summary offset]]
 puts [format "transfer_error_offset_fitted_c = %.4f" [dict get $summary fitted]]

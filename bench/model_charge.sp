@@ -35,20 +35,22 @@ xbuf_pre vdd 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
 xbuf_pd_ntc 0 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_4
 xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
 
-* array cell alone, and its MIM units alone, which the bench supplies from the extracted array
-xarray array 0 lobtdc_cap
+* a bare front end with its pins at VSS, and the MIM units of its array alone, which the bench supplies from the netlist
+xbare vdda 0 bare 0 0 pre_bare 0 0 trig_bare lobtdc_frontend
+xbuf_pre_bare vdd 0 0 vdd vdd pre_bare sky130_fd_sc_hd__buf_2
+xbuf_trig_bare trig_bare 0 0 vdd vdd trig_bare_o sky130_fd_sc_hd__buf_2
 xmim mim 0 model_mim_units
 
 * Test stimulus on the pins, not part of the circuit: a known current drawn
 * out of the node until tturn, then the same current driven back in.
 istim_sense sense 0 pwl(0 {istim} {tturn} {istim} {tturn+10n} {-istim})
-istim_array array 0 pwl(0 {istim} {tturn} {istim} {tturn+10n} {-istim})
+istim_bare bare 0 pwl(0 {istim} {tturn} {istim} {tturn+10n} {-istim})
 istim_mim mim 0 pwl(0 {istim} {tturn} {istim} {tturn+10n} {-istim})
 
 * start where the precharge leaves the node
-.ic v(sense)={vdd} v(ntc)={vdd} v(ref)={vdd} v(array)={vdd} v(mim)={vdd}
+.ic v(sense)={vdd} v(ntc)={vdd} v(ref)={vdd} v(bare)={vdd} v(mim)={vdd}
 
-.save v(sense) v(array) v(mim) i(vref_probe)
+.save v(sense) v(bare) v(mim) i(vref_probe)
 
 .csparam current={istim}
 .csparam vtop={vtop}
@@ -63,10 +65,10 @@ meas tran sense_top_down when v(sense)=$&vtop fall=1
 meas tran sense_bottom_down when v(sense)=$&vbottom fall=1
 meas tran sense_bottom_up when v(sense)=$&vbottom rise=1
 meas tran sense_top_up when v(sense)=$&vtop rise=1
-meas tran array_top_down when v(array)=$&vtop fall=1
-meas tran array_bottom_down when v(array)=$&vbottom fall=1
-meas tran array_bottom_up when v(array)=$&vbottom rise=1
-meas tran array_top_up when v(array)=$&vtop rise=1
+meas tran bare_top_down when v(bare)=$&vtop fall=1
+meas tran bare_bottom_down when v(bare)=$&vbottom fall=1
+meas tran bare_bottom_up when v(bare)=$&vbottom rise=1
+meas tran bare_top_up when v(bare)=$&vtop rise=1
 meas tran mim_top_down when v(mim)=$&vtop fall=1
 meas tran mim_bottom_down when v(mim)=$&vbottom fall=1
 meas tran mim_bottom_up when v(mim)=$&vbottom rise=1
@@ -82,17 +84,17 @@ let sense_time_down = sense_bottom_down - sense_top_down
 let sense_time_up = sense_top_up - sense_bottom_up
 let sense_charge_down = current * sense_time_down - ref_charge_down
 let sense_charge_up = current * sense_time_up + ref_charge_up
-let array_time_down = array_bottom_down - array_top_down
-let array_time_up = array_top_up - array_bottom_up
-let array_charge_down = current * array_time_down
-let array_charge_up = current * array_time_up
+let bare_time_down = bare_bottom_down - bare_top_down
+let bare_time_up = bare_top_up - bare_bottom_up
+let bare_charge_down = current * bare_time_down
+let bare_charge_up = current * bare_time_up
 let mim_time_down = mim_bottom_down - mim_top_down
 let mim_time_up = mim_top_up - mim_bottom_up
 let mim_charge_down = current * mim_time_down
 let mim_charge_up = current * mim_time_up
 let window = vtop - vbottom
 print sense_charge_down sense_time_down sense_charge_up sense_time_up
-print array_charge_down array_time_down array_charge_up array_time_up
+print bare_charge_down bare_time_down bare_charge_up bare_time_up
 print mim_charge_down mim_time_down mim_charge_up mim_time_up window
 .endc
 .end

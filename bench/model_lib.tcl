@@ -95,9 +95,24 @@ proc ramp_capacitance {charge_down time_down charge_up time_up window} {
     list $capacitance $leakage
 }
 
-# Reference discharge time of the model, V0 = VDD
-proc model_reference_time {resistance ron capacitance k delay_ns} {
-    expr {($resistance + $ron) * $capacitance * log(1.0 / $k) + $delay_ns * 1e-9}
+# Discharge time of the model from VDD through a resistor and the switch to k VDD
+proc model_discharge_time {resistance ron capacitance k vdd delay_ns} {
+    if {!($k > 0 && $k < 1 && $vdd > 0)} { error "model needs 0 < k < 1 and VDD > 0: k $k, VDD $vdd" }
+    expr {($resistance + $ron) * $capacitance * log($vdd / ($k * $vdd)) + $delay_ns * 1e-9}
+}
+
+# Signed ratio error of two discharge times against their resistances, in percent
+proc ratio_error_pct {time_ntc time_ref r_ntc r_ref} {
+    if {!($time_ntc > 0 && $time_ref > 0 && $r_ntc > 0 && $r_ref > 0)} {
+        error "ratio needs positive times and resistances: $time_ntc s, $time_ref s, $r_ntc Ohm, $r_ref Ohm"
+    }
+    expr {100.0 * (($time_ntc / $time_ref) / ($r_ntc / $r_ref) - 1.0)}
+}
+
+# Signed ratio error of the model for one resistance pair, in percent
+proc model_ratio_error_pct {r_ntc r_ref ron capacitance k vdd delay_ns} {
+    ratio_error_pct [model_discharge_time $r_ntc $ron $capacitance $k $vdd $delay_ns] \
+        [model_discharge_time $r_ref $ron $capacitance $k $vdd $delay_ns] $r_ntc $r_ref
 }
 
 # Signed error of one time against another, in percent
@@ -162,4 +177,113 @@ proc write_sweep_csv {path rows} {
         puts $handle [format "%.4f,%.3f,%d,%.4f" $celsius $resistance $code [code_error_c $celsius $code]]
     }
     close $handle
+}
+
+# Join a SPICE netlist's continuation lines and drop its comments
+proc spice_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {\s;.*$|^;.*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { error "netlist starts with a continuation line: '$line'" }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Read every subcircuit of a netlist as name -> {ports lines}, names in lower case
+proc spice_subckts {text} {
+    set cells [dict create]
+    set name ""
+    foreach line [spice_lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            if {$name ne ""} { error "subcircuit [lindex $words 1] starts inside $name" }
+            if {[llength $words] < 2} { error "garbled .subckt line: '$line'" }
+            set name [lindex $words 1]
+            set ports [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+            set body {}
+        } elseif {[lindex $words 0] eq ".ends"} {
+            if {$name eq ""} { error ".ends outside a subcircuit" }
+            dict set cells $name [list $ports $body]
+            set name ""
+        } elseif {$name ne ""} {
+            lappend body $words
+        }
+    }
+    if {$name ne ""} { error "subcircuit $name has no .ends" }
+    return $cells
+}
+
+# Find every MIM unit under a cell, each as {top bottom parameters}, nets named at the cell's level
+# Instances of other subcircuits are followed down, and their inner nets take
+# the instance name as a prefix. Kit devices are the leaves.
+proc mim_units {cells top {nets {}} {prefix ""} {depth 0}} {
+    if {$depth > 20} { error "subcircuits nest deeper than 20 levels under $top" }
+    if {![dict exists $cells $top]} { error "the netlist has no subcircuit $top" }
+    lassign [dict get $cells $top] ports body
+    if {[llength $nets] && [llength $nets] != [llength $ports]} {
+        error "instance of $top has [llength $nets] nets, not [llength $ports]"
+    }
+    set map [dict create]
+    if {[llength $nets]} {
+        foreach port $ports net $nets { dict set map $port $net }
+    }
+    set units {}
+    foreach words $body {
+        if {[string index [lindex $words 0] 0] ne "x"} continue
+        set nodes [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set local {}
+        foreach node $nodes {
+            if {[dict exists $map $node]} {
+                lappend local [dict get $map $node]
+            } elseif {$node eq "0" || ![llength $nets]} {
+                lappend local $node
+            } else {
+                lappend local "$prefix$node"
+            }
+        }
+        if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+            if {[llength $local] != 2} { error "MIM unit with [llength $local] nets: '[join $words]'" }
+            lappend units [list {*}$local [lsearch -all -inline -glob [lrange $words 1 end] *=*]]
+        } elseif {[dict exists $cells $model]} {
+            lappend units {*}[mim_units $cells $model $local "$prefix[lindex $words 0]/" [expr {$depth + 1}]]
+        }
+    }
+    return $units
+}
+
+# Take the largest group of MIM units that share both plates, and name its nets
+proc mim_array {units} {
+    if {![llength $units]} { error "no cap_mim_m3_1 unit found" }
+    set groups [dict create]
+    foreach unit $units {
+        dict lappend groups [lrange $unit 0 1] [lindex $unit 2]
+    }
+    set best {}
+    set count 0
+    dict for {nets parameters} $groups {
+        if {[llength $parameters] > $count} {
+            set best $nets
+            set count [llength $parameters]
+        }
+    }
+    list {*}$best [dict get $groups $best] [expr {[llength $units] - $count}]
+}
+
+# Write the MIM units of the array as one subcircuit between SENSE and VSS
+proc mim_subckt {name parameters} {
+    set text ".subckt $name SENSE VSS\n"
+    set index 0
+    foreach unit $parameters {
+        append text "xunit$index SENSE VSS sky130_fd_pr__cap_mim_m3_1 [join $unit]\n"
+        incr index
+    }
+    append text ".ends $name\n"
 }

@@ -31,6 +31,8 @@ check ratio_fast_signed {[near $fast ratio_error_signed_pct -1.041667 0.0005]}
 check ratio_fast_magnitude {[near $fast ratio_error_pct 1.041667 0.0005]}
 set none [measure measure_ratio_no_crossing.sp]
 check ratio_no_crossing_gives_no_figure {![dict exists $none ratio_error_pct]}
+set late [measure measure_ratio_late_reference.sp]
+check ratio_reference_released_early_gives_no_figure {![dict exists $late ratio_error_pct] && ![dict exists $late t_ref_us]}
 
 # Code, enable to valid and energy
 set minus [measure measure_conv_minus20.sp]
@@ -89,7 +91,7 @@ check jitter_no_point_gives_no_figure {![dict exists $noPoint jitter_pct]}
 set noRail [measure measure_jitter_no_rail.sp]
 check jitter_missing_rail_noise_gives_no_figure {![dict exists $noRail rail_noise_uv] && ![dict exists $noRail jitter_pct]}
 
-# Pull-down on-resistance, each switch leakier in turn at each drain level
+# Pull-down on-resistance, each switch leakier in turn at each drain level, and driver delay
 set ntcLeakier [measure measure_pulldown_ntc_leakier.sp]
 check pulldown_ron {[near $ntcLeakier ron_ntc_ohm 4 0.0001] && [near $ntcLeakier ron_ref_ohm 6 0.0001]}
 check pulldown_ntc_leakier {[near $ntcLeakier ileak_0p5_na 2 0.001] && [near $ntcLeakier ileak_0p9_na 4 0.001]
@@ -99,6 +101,8 @@ check pulldown_ref_leakier {[near $refLeakier ileak_0p5_na 2 0.001] && [near $re
     && [near $refLeakier ileak_1p95_na 6 0.001] && [near $refLeakier ron_ntc_ohm 5 0.0001]}
 set noRef [measure measure_pulldown_no_1p95_ref.sp]
 check pulldown_missing_switch_gives_no_figure {![dict exists $noRef ileak_1p95_na] && [near $noRef ron_ref_ohm 6 0.0001]}
+check pulldown_driver_delay {[near $ntcLeakier driver_delay_ns 2 0.0001] && [near $refLeakier driver_delay_ns 3 0.0001]}
+check pulldown_gate_never_rising_gives_no_figure {![dict exists $noRef driver_delay_ns]}
 
 # Trigger levels, delays, crowbar and filter from known slopes and edges
 set known [measure measure_schmitt_known.sp]

@@ -58,12 +58,57 @@ check model_ramp_capacitance {[near $capacitance 300e-12 1e-18]} "(C $capacitanc
 check model_ramp_leakage {[near $leakage 1e-9 1e-15]} "(leakage $leakage)"
 check_error model_ramp_no_time {ramp_capacitance 3e-10 0 3e-10 3e-5 1.0} {*must be positive*}
 
-# Model reference time and its signed error
-puts "model: reference time and its error"
-set time [model_reference_time 100e3 5.0 300e-12 0.35 5.0]
-check model_reference_time {[near $time [expr {100005.0 * 300e-12 * log(1 / 0.35) + 5e-9}] 1e-15]}
+# Model discharge time and its signed error
+puts "model: discharge time and its error"
+set time [model_discharge_time 100e3 5.0 300e-12 0.35 1.8 5.0]
+check model_discharge_time {[near $time [expr {100005.0 * 300e-12 * log(1 / 0.35) + 5e-9}] 1e-15]}
+check model_discharge_time_supply_cancels {[near [model_discharge_time 100e3 5.0 300e-12 0.35 1.4 5.0] $time 1e-15]}
+check_error model_discharge_level_above_supply {model_discharge_time 100e3 5.0 300e-12 1.2 1.8 5.0} {*0 < k < 1*}
+check_error model_discharge_no_supply {model_discharge_time 100e3 5.0 300e-12 0.35 0 5.0} {*VDD > 0*}
 check model_time_error_sign {[near [time_error_pct 30.3 30.0] 1.0 1e-9] && [near [time_error_pct 29.7 30.0] -1.0 1e-9]}
-check model_thermistor {[near [thermistor_ohm 25] 100e3 1e-6] && [near [thermistor_ohm -6] 522835 1]}
+check model_thermistor {[near [thermistor_ohm 25] 100e3 1e-6] && [near [thermistor_ohm -6] 522835 1]
+    && [near [thermistor_ohm 64] 19226 1]}
+
+# Ratio error of two times, thermistor slower and faster than its resistance says
+puts "model: ratio error of known times"
+check model_ratio_error_high {[near [ratio_error_pct 5.8e-6 30e-6 19.2e3 100e3] 0.694444 1e-6]}
+check model_ratio_error_low {[near [ratio_error_pct 38.0e-6 30e-6 127.5e3 100e3] -0.653595 1e-6]}
+check model_ratio_error_swapped {[near [ratio_error_pct 30e-6 5.8e-6 19.2e3 100e3] 2594.0 1.0]}
+check_error model_ratio_error_no_time {ratio_error_pct 0 30e-6 19.2e3 100e3} {*positive times*}
+
+# Model ratio error: exact with no switch or delay, and the known shares of Ron and t_d
+set none [model_ratio_error_pct 19.2e3 100e3 0.0 300e-12 0.35 1.8 0.0]
+check model_ratio_error_ideal {[near $none 0.0 1e-9]} "($none)"
+set tau [expr {300e-12 * log(1 / 0.35)}]
+set expected [expr {100.0 * (((19210.0 * $tau + 5e-9) / (100010.0 * $tau + 5e-9)) / 0.192 - 1.0)}]
+set shares [model_ratio_error_pct 19.2e3 100e3 10.0 300e-12 0.35 1.8 5.0]
+check model_ratio_error_shares {[near $shares $expected 1e-9] && [near $shares 0.1089 0.0005]} "($shares)"
+set longer [model_ratio_error_pct 19.2e3 100e3 10.0 300e-12 0.35 1.8 50.0]
+check model_ratio_error_delay_ten_times {[near $longer 0.709 0.001] && $longer > 5 * $shares} "($longer)"
+
+# MIM units of the front end's array, from a schematic and from a flat extraction
+puts "model: gathering the MIM array"
+set schematic [spice_subckts [read_case model_netlist_schematic.spice]]
+check model_subckts_read {[lsort [dict keys $schematic]] eq {lobtdc_cap lobtdc_frontend lobtdc_schmitt}}
+set units [mim_units $schematic lobtdc_frontend]
+check model_mim_hierarchy {[llength $units] == 4 && [lsearch -exact $units {xtrigger/vf vss {w=5 l=5}}] >= 0} "($units)"
+lassign [mim_array $units] top bottom parameters others
+check model_mim_array_schematic {$top eq "sense" && $bottom eq "vss" && [llength $parameters] == 3 && $others == 1
+    && [lindex $parameters 2] eq {w=30 l=30}} "($top $bottom $parameters $others)"
+set flat [spice_subckts [read_case model_netlist_flat.spice]]
+lassign [mim_array [mim_units $flat lobtdc_frontend]] top bottom parameters others
+check model_mim_array_flat {$top eq "xcap_sense" && $bottom eq "vss" && [llength $parameters] == 4 && $others == 1
+    && [lindex $parameters 2] eq {l=30 w=30}} "($top $bottom $parameters $others)"
+set cell [mim_subckt model_mim_units $parameters]
+set cellLines [split [string trim $cell] \n]
+check model_mim_subckt {[llength $cellLines] == 6 && [lindex $cellLines 0] eq ".subckt model_mim_units SENSE VSS"
+    && [lindex $cellLines 3] eq "xunit2 SENSE VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30"} "($cellLines)"
+check_error model_mim_no_ends {spice_subckts [read_case model_netlist_no_ends.spice]} {*has no .ends}
+check_error model_mim_no_frontend {mim_units $schematic lobtdc_frontend_missing} {*no subcircuit lobtdc_frontend_missing}
+check_error model_mim_none {mim_array [mim_units [spice_subckts [read_case model_netlist_no_mim.spice]] lobtdc_frontend]} \
+    {no cap_mim_m3_1 unit found}
+check_error model_mim_three_plates {mim_units [spice_subckts [read_case model_netlist_three_plates.spice]] lobtdc_frontend} \
+    {MIM unit with 3 nets*}
 
 # Sweeps whose worst error is positive, then negative
 puts "model: worst error and offset fit of known sweeps"

@@ -1,5 +1,6 @@
 pulldown measurement, no reference switch held at 1.95 V
 * expected: no leakage figure, ron_ntc_ohm 4, ron_ref_ohm 6
+* expected: no driver_delay_ns, the gate never rises
 vsense_ntc sense_ntc 0 1.8
 vsense_ref sense_ref 0 1.8
 rntc sense_ntc ntc 19.2k
@@ -16,8 +17,11 @@ ileak_0p5_ref d0p5_ref 0 1n
 ileak_0p9_ntc d0p9_ntc 0 3n
 ileak_0p9_ref d0p9_ref 0 4n
 ileak_1p95_ntc d1p95_ntc 0 6n
+vpd_ref_i pd_ref_i 0 pwl(0 0 10n 0 10.001n 1.8)
+vpd_ref_gate pd_ref_gate 0 0
+.csparam vsupply=1.8
 .control
-op
+tran 10p 30n 0 20p
 .endc
 .include ../../bench/pulldown_measure.inc
 .end

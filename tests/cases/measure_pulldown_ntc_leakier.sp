@@ -1,5 +1,6 @@
 pulldown measurement, thermistor switch leakier at 0.5 and 1.95 V
 * expected: ron_ntc_ohm 4, ron_ref_ohm 6, ileak_0p5_na 2, ileak_0p9_na 4, ileak_1p95_na 6
+* expected: driver_delay_ns 2
 vsense_ntc sense_ntc 0 1.8
 vsense_ref sense_ref 0 1.8
 rntc sense_ntc ntc 19.2k
@@ -18,8 +19,11 @@ ileak_0p9_ntc d0p9_ntc 0 3n
 ileak_0p9_ref d0p9_ref 0 4n
 ileak_1p95_ntc d1p95_ntc 0 6n
 ileak_1p95_ref d1p95_ref 0 5n
+vpd_ref_i pd_ref_i 0 pwl(0 0 10n 0 10.001n 1.8)
+vpd_ref_gate pd_ref_gate 0 pwl(0 0 12n 0 12.001n 1.8)
+.csparam vsupply=1.8
 .control
-op
+tran 10p 30n 0 20p
 .endc
 .include ../../bench/pulldown_measure.inc
 .end
