@@ -82,10 +82,10 @@ proc run_deck {name title body names {extra ""}} {
 
 # Strip a deck's title line, which the run's own title replaces, and its copy
 # of the front end where the netlist holds the front end itself
-proc deck_body {path {frontend 1}} {
+proc deck_body {path} {
     set text [read_text $path]
     set text [string range $text [expr {[string first \n $text] + 1}] end]
-    if {$frontend && $::netlistHasFrontend} {
+    if {$::netlistHasFrontend} {
         set line ".include \$ROOT/spice/lobtdc_frontend.spice\n"
         if {[string first $line $text] < 0} { fail "$path does not include the front end as '[string trim $line]'" }
         set text [string map [list $line ""] $text]
@@ -108,12 +108,10 @@ cd $dir
 set benchStart [clock milliseconds]
 
 # Trigger deck: level and delay at the reference slope
-set schmittDeck [read_text [file join $root bench schmitt.sp]]
-lassign [run_deck trigger "lobtdc model bench: trigger deck at $corner" [deck_body [file join $root bench schmitt.sp] 0] \
-    {vl_ratio vl_ratio_fast delay_ns}] vlRatio vlRatioFast delayNs
+lassign [run_deck trigger "lobtdc model bench: trigger deck at $corner" [deck_body [file join $root bench schmitt.sp]] \
+    {vl_ratio delay_ns slope_ref_v_per_us slope_fast_v_per_us}] vlRatio delayNs slopeRef slopeFast
 if {[catch {
-    lassign [trigger_split $vlRatio $delayNs $vlRatio $vlRatioFast \
-        [deck_param $schmittDeck rref] [deck_param $schmittDeck rfast] [deck_param $schmittDeck csense]] k triggerNs
+    lassign [trigger_split $vlRatio $delayNs [expr {$slopeRef * 1e6}] [expr {$slopeFast * 1e6}] $vdd] k triggerNs
 } message]} { fail "trigger deck: $message" }
 
 # Pull-down deck: reference switch on-resistance and its driver's delay
