@@ -9,15 +9,15 @@ lobtdc ratio of discharge times against the resistance ratio
 .param tedge=1n
 
 * sequence times: EN-low state until tidle
-* The reference switch opens at a fixed time, 40 us after it closes and past the
+* The reference switch opens at a fixed time, 50 us after it closes and past the
 * slowest reference discharge (about 36 us), so one transient runs the whole
 * sequence. The logic opens it as TRIG rises, so at -6 C the idle NTC pin here
 * starts the second precharge lower, which shortens the thermistor discharge by
-* up to 0.004 %.
+* up to 0.005 %.
 .param tidle=1u
 .param tpre1={tidle+tcycle}
 .param tref={tpre1+512*tcycle+tcycle}
-.param trefend={tref+40u}
+.param trefend={tref+50u}
 .param tpre2={trefend+tcycle}
 .param tntcon={tpre2+128*tcycle+tcycle}
 

@@ -102,6 +102,10 @@ set flat [spice_subckts [read_case model_netlist_flat.spice]]
 lassign [mim_array [mim_units $flat lobtdc_frontend]] top bottom parameters others
 check model_mim_array_flat {$top eq "xcap_sense" && $bottom eq "vss" && [llength $parameters] == 4 && $others == 1
     && [lindex $parameters 2] eq {l=30 w=30}} "($top $bottom $parameters $others)"
+set strayFirst [spice_subckts [read_case model_netlist_stray_first.spice]]
+lassign [mim_array [mim_units $strayFirst lobtdc_frontend]] strayTop strayBottom strayParameters strayOthers
+check model_mim_array_stray_first {$strayTop eq "sense" && [llength $strayParameters] == 2 && $strayOthers == 1} \
+    "($strayTop $strayBottom $strayParameters $strayOthers)"
 set cell [mim_subckt model_mim_units $parameters]
 set cellLines [split [string trim $cell] \n]
 check model_mim_subckt {[llength $cellLines] == 6 && [lindex $cellLines 0] eq ".subckt model_mim_units SENSE VSS"
