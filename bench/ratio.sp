@@ -59,8 +59,10 @@ xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
 let high = 0.9 * vsupply
 
 * run the whole sequence, and end it once TRIG has risen in the thermistor discharge
-* The limit allows a trip level down to 0.11 VDD on 340 pF. Keep the 1 ns step,
-* because a step of 0.5 or 2 ns moves the 64 C thermistor time by up to 0.03 %.
+* The limit allows a trip level down to 0.11 VDD on 340 pF.
+* The step is 1 ns at default tolerances. A converged run (0.25 ns, reltol=1e-4)
+* reads the 64 C thermistor time about 0.03 % longer, so the ratio error at
+* 64 C reads about 0.025 percentage points low.
 let tlimit = tntc_start + 2.2 * rthermistor * 340p
 stop when v(trig_o) > $&high when time > $&tntc_start
 tran 1n $&tlimit 0 1n

@@ -94,11 +94,34 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Planted fault lost with the layout.** The first planted circuit fault entered the thermistor pull-down with a tenth of its width in the schematic alone. Once the benches simulate the extracted cells, such a patch changes no simulated netlist and only breaks the layout's match. The circuit fault now sits in lobtdc_frontend, which stays a schematic (the NTC pin's wire load entered in picofarads), and the layout fault is a drawing slip that LVS catches.
 
+**Stop and alter lost the step sources' breakpoints.** A one-transient ratio deck that paused as TRIG rose and rewrote the PWL step sources with ``alter`` moved the 64 C thermistor time by 0.006 to 0.019 % against the two-run deck (tt, ss_cold and ff_hot, schematic), because the rewritten edges are not breakpoints of the running transient. The deck opens the reference switch at a fixed time instead.
+
+**Reference switch held past TRIG.** The ratio deck ran the reference discharge once to find TRIG and then reran the whole sequence with the reference switch opened three cycles after it. It now runs one transient, opens the reference switch 50 us after it closes, past the slowest reference discharge of the crossings (36.4 us), and stops once TRIG has risen in the thermistor discharge. At -6 C the idle NTC pin (523 kOhm and 5 pF) follows SENSE down while the reference switch is held, so it starts the second precharge lower, and the thermistor discharge is up to 0.0052 % shorter, which moves the ratio error by at most 0.0052 percentage points. Opening the switch at the old deck's time gives the old figures within 0.0011 %, and opening it after 40 and 45 us gives up to 0.0033 and 0.0046 %, so no fixed time past the slowest discharge meets 0.002 % at -6 C. The table compares the discharge times with the old deck's (schematic, 1 ns step, ngspice on one core each, the two decks run side by side).
+
+| Corner | Thermistor | Reference time change (%) | Thermistor time change (%) | Two runs (s) | One transient (s) |
+|---|---|---|---|---|---|
+| tt | 64 C | 0.0000 | 0.0000 | 21.5 | 10.2 |
+| ss_cold | 64 C | 0.0000 | 0.0000 | 21.8 | 10.2 |
+| ff_hot | 64 C | 0.0000 | 0.0000 | 20.9 | 10.2 |
+| tt | -6 C | 0.0000 | -0.0029 | 69.9 | 28.9 |
+| ss_cold | -6 C | 0.0000 | -0.0052 | 67.8 | 30.5 |
+| ff_hot | -6 C | 0.0000 | -0.0023 | 74.5 | 28.4 |
+
+**Ratio step.** Only the 1 ns step at the default tolerances reproduces the two-run deck. On the drawn front end's schematic at 64 C, a 0.5 ns step reads the thermistor time 0.014 to 0.020 % longer and a 2 ns step moves it by up to 0.033 % (tt, ss_cold and ff_hot). A converged run (0.25 ns with reltol=1e-4 and trtol=1, which agrees with 0.25 ns at the default tolerances within 0.001 %) reads it 0.027 and 0.030 % longer at tt and ff_hot, and the reference time 0.005 and 0.002 % longer. Both decks therefore read the ratio error at 64 C 0.02 to 0.03 percentage points low. A 1 ns step with reltol=1e-4 comes within 0.005 % of the converged run in about the same time, and a 0.25 ns step within 0.001 % in about 3.5 times the time. Either moves the ratio figures, so the deck keeps the two-run deck's numerics for now.
+
+**Circuit fault lost with the drawn assembly.** The planted circuit fault entered the NTC pin's wire load in picofarads in lobtdc_frontend. The drawn assembly has no estimated wire loads, so the patch no longer applied, and the benches now simulate the extracted front end, which a schematic patch does not change. It was also caught only by the ratio rows, the longest benches after conv. The circuit fault is now the precharge switch lengthened to 3 um in the size table and the schematic. The model bench's ratio row catches it at tt (0.072 percentage points) and at ss_cold (about 61), in about 75 s a corner (schematic).
+
 ## Model
 
 **C counted the idle REF pin.** The first charge measurement on SENSE, with every switch off, counted the REF pin's 5 pF through the reference resistor, and C came out about 1.6 % above what the reference discharge sees, because the pull-down holds REF at VSS during that discharge. The ``model`` bench now measures the charge that enters SENSE apart from the current in the reference resistor's branch, and the agreement is within 0.01 % at every corner (``model`` at tt, ss_cold and ff_hot, extracted cells).
 
 **Trip level and delay in one figure.** The trigger deck takes its trip level where the following buffer switches, so its VL at the reference slope already holds the trigger's delay. The ``model`` bench separates the two from the trip levels at the reference and 64 C slopes, and adds the PD_REF driver's delay, which the transistors' reference time includes. The split moves the agreement by less than 0.03 %.
+
+**Driver delay from the compared deck.** The model took the PD_REF driver's delay from the transistor reference discharge that its reference time is compared with. The pull-down deck now steps the reference switch of a separate front end on, with REF swinging from VDDA as it does when the reference discharge starts, and times the driver from its input to the gate (0.95 ns at tt, 2.26 ns at ss_cold, 0.86 ns at ff_hot, schematic).
+
+**Agreement judged where t_d and Ron hardly act.** The reference discharge lasts about 30 us, so t_d (5 to 12 ns) and Ron (4 to 5 Ohm) move it by under 0.05 %, and model_agreement would pass a model with t_d ten times too long. The model bench now also runs the ratio deck with the thermistor at 64 C, where the discharge lasts 5.8 us, and compares the transistors' signed ratio error with the model's for the same resistances. The difference reads -0.034, -0.032 and -0.027 percentage points at tt, ss_cold and ff_hot (schematic, 73 to 81 s a corner), against 0.05. With t_d ten times too long it reads -0.67 at tt, and with Ron three times too large -0.069 (bench runs on copies of the model bench). By the same arithmetic, a model without Ron would still pass (-0.017 at tt), and one without t_d fails at ss_cold alone (+0.14).
+
+**MIM units from a cell that the extraction flattens.** The model gathered its MIM units from the netlist's lobtdc_cap, which a flat extraction of the drawn front end no longer holds. It now follows the front end's hierarchy down to the kit's MIM devices and takes the largest group that shares both plates, 165 units from SENSE to VSS on the schematic. Other MIM units are counted and left out.
 
 ## Logic bench and flow
 
