@@ -90,7 +90,25 @@ proc deck_body {path} {
         if {[string first $line $text] < 0} { fail "$path does not include the front end as '[string trim $line]'" }
         set text [string map [list $line ""] $text]
     }
+    if {$::frontendFlat} {
+        set text [flat_probes [inline_includes $text]]
+    }
     return $text
+}
+
+# Copy the bench's own include files into a deck, so that their probes can be renamed too
+proc inline_includes {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include \$ROOT/(bench/\S+)$} $line -> path]} {
+            set path [file join $::root $path]
+            if {![file readable $path]} { fail "cannot read $path" }
+            lappend lines [string trimright [read_text $path] \n]
+        } else {
+            lappend lines $line
+        }
+    }
+    join $lines \n
 }
 
 # Read the cells that signoff supplies, with the front end's own netlist where they are its leaves
@@ -102,7 +120,9 @@ if {!$netlistHasFrontend} {
     }
     set cells [dict merge $cells $frontend]
 }
-puts [format "model: front end from %s" [expr {$netlistHasFrontend ? "the netlist" : "spice/lobtdc_frontend.spice over the netlist's leaf cells"}]]
+if {[catch {flat_cell $cells lobtdc_frontend} frontendFlat]} { fail "front end: $frontendFlat" }
+puts [format "model: front end from %s%s" [expr {$netlistHasFrontend ? "the netlist" : "spice/lobtdc_frontend.spice over the netlist's leaf cells"}] \
+    [expr {$frontendFlat ? ", flat, with its inner probes renamed" : ""}]]
 
 cd $dir
 set benchStart [clock milliseconds]

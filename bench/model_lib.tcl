@@ -287,3 +287,22 @@ proc mim_subckt {name parameters} {
     }
     append text ".ends $name\n"
 }
+
+# Tell whether a cell holds no instance of another subcircuit of the netlist
+proc flat_cell {cells name} {
+    if {![dict exists $cells $name]} { error "the netlist has no subcircuit $name" }
+    foreach words [lindex [dict get $cells $name] 1] {
+        if {[string index [lindex $words 0] 0] ne "x"} continue
+        set nodes [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        if {[dict exists $cells [lindex $nodes end]]} { return 0 }
+    }
+    return 1
+}
+
+# Rename probes of nets inside an instance's subcells as a flat extraction names them
+# A probe xdut.xtrigger.vf becomes xdut.xtrigger_vf, because the extraction
+# turns the subcell's net xtrigger/vf into xtrigger_vf. Probes one level deep,
+# such as a kit cell's inner node, are left as they are.
+proc flat_probes {text} {
+    regsub -all -nocase {\m(x[a-z0-9_]+)\.(x[a-z0-9_]+)\.([a-z0-9_#]+)} $text {\1.\2_\3}
+}

@@ -117,6 +117,14 @@ check_error model_mim_none {mim_array [mim_units [spice_subckts [read_case model
 check_error model_mim_three_plates {mim_units [spice_subckts [read_case model_netlist_three_plates.spice]] lobtdc_frontend} \
     {MIM unit with 3 nets*}
 
+# Flat front end and its inner probes
+puts "model: probes into a flat front end"
+check model_flat_extraction {[flat_cell $flat lobtdc_frontend] && ![flat_cell $schematic lobtdc_frontend]}
+check model_flat_leaf {[flat_cell $schematic lobtdc_cap]}
+check_error model_flat_no_cell {flat_cell $flat lobtdc_frontend_missing} {*no subcircuit lobtdc_frontend_missing}
+set probes [flat_probes "let rail = db(v(xdut_ref.xtrigger.vf))\nsave xload_high.a_634_159# in_ref\nnoise v(xdut.xtrigger.vf) vtarget"]
+check model_flat_probes {$probes eq "let rail = db(v(xdut_ref.xtrigger_vf))\nsave xload_high.a_634_159# in_ref\nnoise v(xdut.xtrigger_vf) vtarget"} "($probes)"
+
 # Sweeps whose worst error is positive, then negative
 puts "model: worst error and offset fit of known sweeps"
 set high [sweep_summary [parse_sweep [read_case model_sweep_high.txt] 4]]
