@@ -109,7 +109,7 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Ratio step.** Only the 1 ns step at the default tolerances reproduces the two-run deck. On the drawn front end's schematic at 64 C, a 0.5 ns step reads the thermistor time 0.014 to 0.020 % longer and a 2 ns step moves it by up to 0.033 % (tt, ss_cold and ff_hot). A converged run (0.25 ns with reltol=1e-4 and trtol=1, which agrees with 0.25 ns at the default tolerances within 0.001 %) reads it 0.027 and 0.030 % longer at tt and ff_hot, and the reference time 0.005 and 0.002 % longer. Both decks therefore read the ratio error at 64 C 0.02 to 0.03 percentage points low. A 1 ns step with reltol=1e-4 comes within 0.005 % of the converged run in about the same time, and a 0.25 ns step within 0.001 % in about 3.5 times the time. Either moves the ratio figures, so the deck keeps the two-run deck's numerics for now.
 
-**Circuit fault lost with the drawn assembly.** The planted circuit fault entered the NTC pin's wire load in picofarads in lobtdc_frontend. The drawn assembly has no estimated wire loads, so the patch no longer applied, and the benches now simulate the extracted front end, which a schematic patch does not change. It was also caught only by the ratio rows, the longest benches after conv. The circuit fault is now the precharge switch lengthened to 3 um in the size table and the schematic. The model bench's ratio row catches it at tt (0.072 percentage points) and at ss_cold (about 61), in about 75 s a corner (schematic).
+**Circuit fault lost with the drawn assembly.** The planted circuit fault entered the NTC pin's wire load in picofarads in lobtdc_frontend. The drawn assembly has no estimated wire loads, so the patch no longer applied, and the benches now simulate the extracted front end, which a schematic patch does not change. It was also caught only by the ratio rows, the longest benches after conv. The circuit fault is now the precharge switch lengthened to 3 um in the size table and the schematic. The model bench's ratio row catches it at tt (0.072 percentage points) and at ss_cold (about 61) on the schematic, in about 75 s a corner, and at tt on the extracted front end (0.103 against 0.035 without it), where the bench takes about 5.4 minutes a corner, 4 of them in the trigger deck.
 
 ## Model
 
@@ -122,6 +122,8 @@ Each entry records a design failure met while building lobtdc, its cause and its
 **Agreement judged where t_d and Ron hardly act.** The reference discharge lasts about 30 us, so t_d (5 to 12 ns) and Ron (4 to 5 Ohm) move it by under 0.05 %, and model_agreement would pass a model with t_d ten times too long. The model bench now also runs the ratio deck with the thermistor at 64 C, where the discharge lasts 5.8 us, and compares the transistors' signed ratio error with the model's for the same resistances. The difference reads -0.034, -0.032 and -0.027 percentage points at tt, ss_cold and ff_hot (schematic, 73 to 81 s a corner), against 0.05. With t_d ten times too long it reads -0.67 at tt, and with Ron three times too large -0.069 (bench runs on copies of the model bench). By the same arithmetic, a model without Ron would still pass (-0.017 at tt), and one without t_d fails at ss_cold alone (+0.14).
 
 **MIM units from a cell that the extraction flattens.** The model gathered its MIM units from the netlist's lobtdc_cap, which a flat extraction of the drawn front end no longer holds. It now follows the front end's hierarchy down to the kit's MIM devices and takes the largest group that shares both plates, 165 units from SENSE to VSS on the schematic. Other MIM units are counted and left out.
+
+**Trigger probe lost in the flat front end.** The model bench runs the trigger deck on signoff's netlist directly, and the deck's measure include reads the filtered supply as v(xdut_ref.xtrigger.vf). The extracted front end is flat and names that net xtrigger_vf, so ngspice stopped on the probe and the bench gave no figure. When the front end in the netlist is flat, the bench now copies the deck's own include files in and renames such probes as the extraction names them (``model`` at tt, extracted front end).
 
 ## Logic bench and flow
 
