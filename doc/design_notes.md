@@ -119,7 +119,7 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Driver delay from the compared deck.** The model took the PD_REF driver's delay from the transistor reference discharge that its reference time is compared with. The pull-down deck now steps the reference switch of a separate front end on, with REF swinging from VDDA as it does when the reference discharge starts, and times the driver from its input to the gate (0.95 ns at tt, 2.26 ns at ss_cold, 0.86 ns at ff_hot, schematic).
 
-**Agreement judged where t_d and Ron hardly act.** The reference discharge lasts about 30 us, so t_d (5 to 12 ns) and Ron (4 to 5 Ohm) move it by under 0.05 %, and model_agreement would pass a model with t_d ten times too long. The model bench now also runs the ratio deck with the thermistor at 64 C, where the discharge lasts 5.8 us, and compares the transistors' signed ratio error with the model's for the same resistances. The difference reads -0.034, -0.032 and -0.043 percentage points at tt, ss_cold and ff_hot (schematic, about 72 s a corner), against 0.05, and -0.035 at tt on the extracted front end. At ff_hot the 1 ns step alone moved it by 0.016 points when the reference switch opened 10 us earlier, so its margin there is thin. With t_d ten times too long it reads -0.67 at tt, and with Ron three times too large -0.069 (bench runs on copies of the model bench). By the same arithmetic, a model without Ron would still pass (-0.017 at tt), and one without t_d fails at ss_cold alone (+0.14).
+**Agreement judged where t_d and Ron hardly act.** The reference discharge lasts about 30 us, so t_d (5 to 12 ns) and Ron (4 to 5 Ohm) move it by under 0.05 %, and model_agreement would pass a model with t_d ten times too long. The model bench now also runs the ratio deck with the thermistor at 64 C, where the discharge lasts 5.8 us, and compares the transistors' signed ratio error with the model's for the same resistances. The difference reads -0.034, -0.032 and -0.043 percentage points at tt, ss_cold and ff_hot (schematic, about 72 s a corner), against 0.05, and -0.035, -0.017 and -0.018 on the extracted front end (about 5.5 minutes a corner). At ff_hot the 1 ns step alone moved it by 0.016 points when the reference switch opened 10 us earlier, so its margin there is thin. With t_d ten times too long it reads -0.67 at tt, and with Ron three times too large -0.069 (bench runs on copies of the model bench). By the same arithmetic, a model without Ron would still pass (-0.017 at tt), and one without t_d fails at ss_cold alone (+0.14).
 
 **MIM units from a cell that the extraction flattens.** The model gathered its MIM units from the netlist's lobtdc_cap, which a flat extraction of the drawn front end no longer holds. It now follows the front end's hierarchy down to the kit's MIM devices and takes the largest group that shares both plates, 165 units from SENSE to VSS on the schematic. Other MIM units are counted and left out.
 
