@@ -9,10 +9,15 @@ lobtdc ratio of discharge times against the resistance ratio
 .param tedge=1n
 
 * sequence times: EN-low state until tidle
+* The reference switch opens at a fixed time, 50 us after it closes and past the
+* slowest reference discharge (about 36 us), so one transient runs the whole
+* sequence. The logic opens it as TRIG rises, so at -6 C the idle NTC pin here
+* starts the second precharge lower, which shortens the thermistor discharge by
+* up to 0.005 %.
 .param tidle=1u
 .param tpre1={tidle+tcycle}
 .param tref={tpre1+512*tcycle+tcycle}
-.param trefend=100u
+.param trefend={tref+50u}
 .param tpre2={trefend+tcycle}
 .param tntcon={tpre2+128*tcycle+tcycle}
 
@@ -46,27 +51,21 @@ xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
 
 * values the control block needs
 .csparam vsupply={vdd}
-.csparam tref_start={tref}
-.csparam cycle={tcycle}
+.csparam tntc_start={tntcon}
 .csparam rthermistor={rntc}
 .csparam rreference={rref}
 
 .control
-let half = vsupply / 2
+let high = 0.9 * vsupply
 
-* find the end of the reference discharge
-* A 1 ns step holds the crossing times within 0.01 % of a 0.5 ns step.
-let tstop1 = tref_start + 80u
-tran 1n $&tstop1 0 1n
-meas tran tcross1 when v(trig_o)=$&half rise=1
-let tend = tcross1 + 3 * cycle
-set nv_tend = "$&tend"
-alterparam trefend=$nv_tend
-reset
-
-* whole sequence, with the reference switch released as the logic would
-let tstop2 = tend + 4.2u + 2.2 * rthermistor * 340p
-tran 1n $&tstop2 0 1n
+* run the whole sequence, and end it once TRIG has risen in the thermistor discharge
+* The limit allows a trip level down to 0.11 VDD on 340 pF.
+* The step is 1 ns at default tolerances. A converged run (0.25 ns, reltol=1e-4)
+* reads the 64 C thermistor time about 0.03 % longer, so the ratio error at
+* 64 C reads about 0.025 percentage points low.
+let tlimit = tntc_start + 2.2 * rthermistor * 340p
+stop when v(trig_o) > $&high when time > $&tntc_start
+tran 1n $&tlimit 0 1n
 .endc
 
 * discharge times and their ratio
