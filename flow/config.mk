@@ -14,10 +14,15 @@ export SYNTH_MEMORY_MAX_BITS = 8192
 # Timing corners
 LOBTDC_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LOBTDC_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LOBTDC_LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v35.lib
 export FAST_LIB_FILES = $(LOBTDC_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# Pins, and the fixed TRIG buffer beside its pin
+export PRE_IO_PLACEMENT_TCL = $(LOBTDC_ROOT)/flow/pins.tcl
+export POST_SYNTH_TCL = $(LOBTDC_ROOT)/flow/keep_trigger_buffer.tcl
+export POST_GLOBAL_PLACE_TCL = $(LOBTDC_ROOT)/flow/place_trigger_buffer.tcl
 
 # Floorplan
 export CORE_UTILIZATION = 30

@@ -5,7 +5,9 @@ source /opt/signoff/sdc.tcl
 current_design lobtdc_logic
 
 # Clock
-create_clock -name clk -period 31.25 [get_ports CLK]
+# 64 MHz, the highest rate of the on-chip ring oscillator, which covers the
+# host's 32 MHz
+create_clock -name clk -period 15.625 [get_ports CLK]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -38,3 +40,13 @@ set_output_delay {*}$outside -min -0.5 [all_outputs]
 set_input_delay 0.0 -clock clk [get_ports {EN TRIG}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {EN TRIG}]
 set_false_path -hold -from [get_ports {EN TRIG}]
+
+# Search steps
+# The search registers and CODE are clocked only on the second cycle of each
+# search step, and the quotient and the table index that feed them are held
+# from the step before, so the table look-up and its compare have two cycles.
+# Hold stays on the launching edge.
+set search_launch [get_cells {sequencer.probe* sequencer.search_index*}]
+set search_capture [get_cells {sequencer.probe* sequencer.search_index* sequencer.CODE*}]
+set_multicycle_path -setup 2 -from $search_launch -to $search_capture
+set_multicycle_path -hold 1 -from $search_launch -to $search_capture

@@ -7,7 +7,6 @@ source [file join flow flow_lib.tcl]
 set work [file join $root build flow]
 set config [file join $root flow config.mk]
 set sdc [file join $root flow constraint.sdc]
-set cores 4
 set expectedCode -20
 
 # Stop with a message and a non-zero exit
@@ -48,6 +47,11 @@ foreach tool {make yosys openroad iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on the PATH"
     }
+}
+
+# Take the core count from the machine, which taskset can narrow
+if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    fail "nproc gave no core count: $cores"
 }
 
 # Take the logic's source list from the build

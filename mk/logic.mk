@@ -1,6 +1,6 @@
 # Logic builds
 
-LOGIC_RTL := $(addprefix rtl/,lobtdc_clock_gate.sv lobtdc_sync.sv lobtdc_counter.sv lobtdc_divider.sv \
+LOGIC_RTL := $(addprefix rtl/,lobtdc_clock_input.sv lobtdc_clock_gate.sv lobtdc_sync.sv lobtdc_counter.sv lobtdc_divider.sv \
 	lobtdc_sequencer.sv lobtdc_table.sv lobtdc_logic.sv)
 LOGIC_CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIBERTY := $(LOGIC_CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -22,6 +22,7 @@ module lobtdc_divider #(
   logic [13:0] partial;
   logic        quotient_bit;
   logic [4:0]  steps;
+  logic        clock;
 
   assign numerator = {thermistor_count, 1'b1};
   assign denominator = {reference_count, 1'b1};
@@ -29,8 +30,15 @@ module lobtdc_divider #(
   assign quotient_bit = partial >= {1'b0, denominator};
   assign busy = steps != 0;
 
+  // Clock the divider only while it divides
+  lobtdc_clock_gate gate (
+    .CLK,
+    .enable(start || busy),
+    .GCLK(clock)
+  );
+
   // Shift the dividend through the remainder, quotient bits in behind it
-  always_ff @(posedge CLK or negedge EN)
+  always_ff @(posedge clock or negedge EN)
     if (!EN) begin
       remainder <= '0;
       quotient <= '0;
@@ -39,7 +47,7 @@ module lobtdc_divider #(
       remainder <= {4'd0, numerator[16:8]};
       quotient <= {numerator[7:0], {FRACTION_BITS{1'b0}}};
       steps <= 5'(QUOTIENT_BITS);
-    end else if (busy) begin
+    end else begin
       remainder <= quotient_bit ? 13'(partial - {1'b0, denominator}) : partial[12:0];
       quotient <= {quotient[QUOTIENT_BITS-2:0], quotient_bit};
       steps <= steps - 5'd1;

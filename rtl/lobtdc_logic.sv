@@ -15,6 +15,7 @@ module lobtdc_logic (
   localparam int FRACTION_BITS = 14;
   localparam int QUOTIENT_BITS = FRACTION_BITS + 8;
 
+  logic                     clock_enabled;
   logic                     clock;
   logic                     en_sync;
   logic                     trig_sync;
@@ -22,7 +23,9 @@ module lobtdc_logic (
   logic                     saturated;
   logic [11:0]              reference_count;
   logic                     reference_error;
+  logic                     sample_trigger;
   logic                     count_clear;
+  logic                     count_precharge;
   logic                     count_run;
   logic                     store_reference;
   logic                     divide_start;
@@ -31,10 +34,17 @@ module lobtdc_logic (
   logic [7:0]               table_index;
   logic [QUOTIENT_BITS-1:0] threshold;
 
-  // Stop every flop's clock while EN is low
-  lobtdc_clock_gate clock_gate (
+  // Stop the clock at its input while EN is low, and behind one gate once
+  // VALID has risen. Each register group has its own gate behind these.
+  lobtdc_clock_input clock_input (
     .CLK,
     .EN,
+    .clock(clock_enabled)
+  );
+
+  lobtdc_clock_gate reading_gate (
+    .CLK(clock_enabled),
+    .enable(!VALID),
     .GCLK(clock)
   );
 
@@ -42,6 +52,7 @@ module lobtdc_logic (
     .CLK(clock),
     .EN,
     .TRIG,
+    .sample_trigger,
     .en_sync,
     .trig_sync
   );
@@ -50,9 +61,9 @@ module lobtdc_logic (
     .CLK(clock),
     .EN,
     .en_sync,
-    .trig_sync,
     .count,
     .saturated,
+    .trig_sync,
     .reference_error,
     .divider_busy,
     .quotient,
@@ -62,7 +73,9 @@ module lobtdc_logic (
     .PD_REF,
     .CODE,
     .VALID,
+    .sample_trigger,
     .count_clear,
+    .count_precharge,
     .count_run,
     .store_reference,
     .divide_start,
@@ -73,6 +86,7 @@ module lobtdc_logic (
     .CLK(clock),
     .EN,
     .clear(count_clear),
+    .precharge(count_precharge),
     .run(count_run),
     .trig_sync,
     .store_reference,

@@ -7,9 +7,9 @@ module lobtdc_sequencer #(
   input  logic                     CLK,
   input  logic                     EN,
   input  logic                     en_sync,
-  input  logic                     trig_sync,
   input  logic [15:0]              count,
   input  logic                     saturated,
+  input  logic                     trig_sync,
   input  logic                     reference_error,
   input  logic                     divider_busy,
   input  logic [QUOTIENT_BITS-1:0] quotient,
@@ -19,7 +19,9 @@ module lobtdc_sequencer #(
   output logic                     PD_REF,
   output logic [7:0]               CODE,
   output logic                     VALID,
+  output logic                     sample_trigger,
   output logic                     count_clear,
+  output logic                     count_precharge,
   output logic                     count_run,
   output logic                     store_reference,
   output logic                     divide_start,
@@ -48,107 +50,123 @@ module lobtdc_sequencer #(
 
   state_t     state;
   state_t     next_state;
-  logic [8:0] timer;
-  logic [2:0] search_bit;
+  logic       phase;
+  logic [7:0] probe;
   logic [7:0] search_index;
   logic [7:0] search_next;
+  logic       search_step;
+  logic       search_last;
   logic       discharge_end;
   logic       thermistor_error;
-  logic       code_loaded;
+  logic       state_clock;
+  logic       search_clock;
+  logic       code_clock;
 
   assign discharge_end = trig_sync || saturated;
   assign thermistor_error = saturated || count < 16'd8;
 
-  // Try the next lower index bit. Entry 255 is zero, so it is never taken.
-  assign search_bit = timer[2:0];
-  assign table_index = search_index | (8'd1 << search_bit);
+  // Try the index bit in probe, highest first. Both registers are zero
+  // outside the search, so the table's index rests at 0. Entry 255 is zero,
+  // so it is never taken.
+  assign table_index = search_index | probe;
   assign search_next = quotient < threshold ? table_index : search_index;
 
-  // Counter and divider controls
-  assign count_clear = state == IDLE_BEFORE_REF || state == IDLE_BEFORE_NTC;
+  // Take each search step over two cycles, the second one marked by phase
+  assign search_step = state == SEARCH && phase;
+  assign search_last = search_step && probe[0];
+
+  // Counter, synchroniser and divider controls
+  assign count_clear = state == IDLE_BEFORE_REF || state == IDLE_AFTER_REF || state == IDLE_BEFORE_NTC;
+  assign count_precharge = state == PRECHARGE_REF || state == PRECHARGE_NTC;
   assign count_run = state == DISCHARGE_REF || state == DISCHARGE_NTC;
+  assign sample_trigger = count_precharge || count_run
+                          || state == IDLE_BEFORE_REF || state == IDLE_BEFORE_NTC;
   assign store_reference = state == DISCHARGE_REF && discharge_end;
   assign divide_start = state == IDLE_AFTER_NTC && !thermistor_error && !reference_error;
 
-  // Step through the conversion
+  // Step through the conversion, the counter timing both precharges
   always_comb begin
     next_state = state;
     case (state)
       OFF:             if (en_sync) next_state = IDLE_START;
       IDLE_START:      next_state = PRECHARGE_REF;
-      PRECHARGE_REF:   if (timer == 0) next_state = IDLE_BEFORE_REF;
+      PRECHARGE_REF:   if (count == 16'(PRECHARGE_REF_CYCLES - 1)) next_state = IDLE_BEFORE_REF;
       IDLE_BEFORE_REF: next_state = DISCHARGE_REF;
       DISCHARGE_REF:   if (discharge_end) next_state = IDLE_AFTER_REF;
       IDLE_AFTER_REF:  next_state = PRECHARGE_NTC;
-      PRECHARGE_NTC:   if (timer == 0) next_state = IDLE_BEFORE_NTC;
+      PRECHARGE_NTC:   if (count == 16'(PRECHARGE_NTC_CYCLES - 1)) next_state = IDLE_BEFORE_NTC;
       IDLE_BEFORE_NTC: next_state = DISCHARGE_NTC;
       DISCHARGE_NTC:   if (discharge_end) next_state = IDLE_AFTER_NTC;
       IDLE_AFTER_NTC:  if (divide_start) next_state = DIVIDE; else next_state = DONE;
       DIVIDE:          if (!divider_busy) next_state = SEARCH;
-      SEARCH:          if (search_bit == 0) next_state = DONE;
+      SEARCH:          if (search_last) next_state = DONE;
       DONE:            next_state = DONE;
       default:         next_state = OFF;
     endcase
   end
 
-  always_ff @(posedge CLK or negedge EN)
-    if (!EN)
-      state <= OFF;
-    else
-      state <= next_state;
-
-  // Load the precharge and search timer
-  always_ff @(posedge CLK or negedge EN)
-    if (!EN)
-      timer <= '0;
-    else if (state == IDLE_START)
-      timer <= 9'(PRECHARGE_REF_CYCLES - 1);
-    else if (state == IDLE_AFTER_REF)
-      timer <= 9'(PRECHARGE_NTC_CYCLES - 1);
-    else if (state == DIVIDE)
-      timer <= 9'd7;
-    else if (timer != 0)
-      timer <= timer - 9'd1;
+  // Clock the state on its changes, every search cycle and once more to
+  // raise VALID. After that no flop sees an edge until EN falls.
+  lobtdc_clock_gate state_gate (
+    .CLK,
+    .enable(next_state != state || state == SEARCH || (state == DONE && !VALID)),
+    .GCLK(state_clock)
+  );
 
   // Switch outputs straight from flops, set from the next state. An idle
   // state sits between any two switch states, so they never overlap.
-  always_ff @(posedge CLK or negedge EN)
+  always_ff @(posedge state_clock or negedge EN)
     if (!EN) begin
+      state <= OFF;
+      phase <= 1'b0;
       PRE_B <= 1'b1;
       PD_REF <= 1'b1;
       PD_NTC <= 1'b0;
+      VALID <= 1'b0;
     end else begin
+      state <= next_state;
+      phase <= state == SEARCH && !phase;
       PRE_B <= !(next_state == PRECHARGE_REF || next_state == PRECHARGE_NTC);
       PD_REF <= next_state == OFF || next_state == DISCHARGE_REF
                 || next_state == DIVIDE || next_state == SEARCH || next_state == DONE;
       PD_NTC <= next_state == DISCHARGE_NTC;
+      VALID <= state == DONE;
     end
 
-  // Search the threshold table, one index bit a cycle
-  always_ff @(posedge CLK or negedge EN)
-    if (!EN)
-      search_index <= '0;
-    else if (state == SEARCH)
-      search_index <= search_next;
-    else
-      search_index <= '0;
+  // Clock the search once as the division ends and once a step
+  lobtdc_clock_gate search_gate (
+    .CLK,
+    .enable((state == DIVIDE && !divider_busy) || search_step),
+    .GCLK(search_clock)
+  );
 
-  // Load CODE, then raise VALID one edge later, so that a reader
-  // sampling CODE on the rising edge of VALID takes the settled value
-  always_ff @(posedge CLK or negedge EN)
+  // Search the threshold table, one index bit a step, and leave both
+  // registers at zero after the last step
+  always_ff @(posedge search_clock or negedge EN)
     if (!EN) begin
-      CODE <= ERROR_CODE;
-      code_loaded <= 1'b0;
-      VALID <= 1'b0;
+      probe <= '0;
+      search_index <= '0;
+    end else if (state == DIVIDE) begin
+      probe <= 8'h80;
+      search_index <= '0;
     end else begin
-      if (state == SEARCH && search_bit == 0) begin
-        CODE <= search_next - 8'd127;
-        code_loaded <= 1'b1;
-      end else if (state == IDLE_AFTER_NTC && !divide_start) begin
-        CODE <= ERROR_CODE;
-        code_loaded <= 1'b1;
-      end
-      VALID <= code_loaded;
+      probe <= probe >> 1;
+      search_index <= probe[0] ? 8'd0 : search_next;
     end
+
+  // Load CODE at the last step, one edge before VALID rises, so that a
+  // reader sampling CODE on the rising edge of VALID takes the settled
+  // value. A failed reading leaves CODE at its cleared value.
+  lobtdc_clock_gate code_gate (
+    .CLK,
+    .enable(search_last),
+    .GCLK(code_clock)
+  );
+
+  always_ff @(posedge code_clock or negedge EN)
+    if (!EN)
+      CODE <= ERROR_CODE;
+    else
+      CODE <= search_next - 8'd127;
 
 endmodule

@@ -23,15 +23,18 @@ check cosim_library_built {[file exists $library]} "(run make cosim)"
 if {![file exists $library]} { finish }
 
 # Work out the switch edges of a reading from the count definition, and
-# drive TRIG from them as the front end would
+# drive TRIG from them as the front end would. EN rising while CLK is high
+# lets the rest of that high phase through the clock input gate, and the
+# synchronisers take it as their first edge.
 set first [expr {int(ceil(($enableNs - $clockDelayNs - 0.05) / $clockNs))}]
-set prechargeEdge [expr {$first + 3}]
+set clockHigh [expr {fmod($enableNs - $clockDelayNs, $clockNs) < 15.6}]
+set prechargeEdge [expr {$first + 3 - $clockHigh}]
 set referenceEdge [expr {$prechargeEdge + 513}]
 set referenceNs [expr {($referenceCount + 0.5) * $clockNs}]
 set thermistorEdge [expr {$referenceEdge + $referenceCount + 133}]
 set thermistorNs [expr {($thermistorCount + 0.5) * $clockNs}]
 set secondPrechargeNs [edge_ns [expr {$referenceEdge + $referenceCount + 4}]]
-set validEdge [expr {$thermistorEdge + $thermistorCount + 3 + 1 + 23 + 8 + 1}]
+set validEdge [expr {$thermistorEdge + $thermistorCount + 3 + 1 + 23 + 16 + 1}]
 set stopNs [expr {[edge_ns $validEdge] + 500}]
 set trigger [list 0 1.8 \
     [expr {[edge_ns $prechargeEdge] + $senseRiseNs}] 1.8 \
@@ -115,8 +118,8 @@ set fall [expr {[figure precharge_fall] * 1e9}]
 set length [expr {([figure precharge_rise] - [figure precharge_fall]) * 1e9 / $clockNs}]
 puts [format "cosim: PRE_B falls %.2f ns after edge %d, precharge %.3f cycles" \
     [expr {$fall - [edge_ns $prechargeEdge]}] [expr {$prechargeEdge - $first + 1}] $length]
-check cosim_precharge_after_four_edges {$fall > [edge_ns $prechargeEdge] && $fall < [edge_ns $prechargeEdge] + 5}
-check cosim_reference_off_after_three_edges {abs([figure reference_off] * 1e9 - [edge_ns [expr {$prechargeEdge - 1}]] - 2.5) < 2.5}
+check cosim_precharge_edge {$fall > [edge_ns $prechargeEdge] && $fall < [edge_ns $prechargeEdge] + 5}
+check cosim_reference_off_edge {abs([figure reference_off] * 1e9 - [edge_ns [expr {$prechargeEdge - 1}]] - 2.5) < 2.5}
 check cosim_precharge_length {abs($length - 512) < 0.01} "($length cycles)"
 check cosim_thermistor_on {abs([figure thermistor_on] * 1e9 - [edge_ns $thermistorEdge] - 2.5) < 2.5} \
     "([figure thermistor_on] s)"

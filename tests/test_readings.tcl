@@ -48,11 +48,13 @@ if {[llength $codes] == 3} {
     check readings_third_repeats_first {$third == $first} "(codes $first and $third)"
 }
 
-# Check the sequence timing of every reading
+# Check the sequence timing of every reading. EN rises while CLK is high, so
+# the synchronisers take the rest of that high phase as their first edge and
+# the precharge starts at the third CLK edge.
 set starts [dict get $result precharge_start_edges]
 set precharges [dict get $result precharge_cycles]
 puts "readings: precharge starts after $starts edges, precharges $precharges cycles"
-check readings_precharge_start {$starts eq {4 4 4}} "(edges $starts)"
+check readings_precharge_start {$starts eq {3 3 3}} "(edges $starts)"
 check readings_precharge_lengths {$precharges eq {512 128 512 128 512 128}} "($precharges)"
 check readings_no_overlap {[dict get $result overlaps] == 0}
 check readings_code_with_valid {[dict get $result invalid_codes] == 0 && [dict get $result late_codes] == 0}

@@ -21,6 +21,26 @@ foreach path [lsort [glob rtl/*.sv]] {
 }
 check reset_no_initial_blocks {[llength $initialBlocks] == 0} "($initialBlocks)"
 
+# The testbench watches these flop clocks, so a new one must be added there
+puts "reset: listing the flop clocks in rtl/"
+set watchedClocks {
+    lobtdc_counter high_clock lobtdc_counter low_clock lobtdc_counter middle_clock
+    lobtdc_counter reference_clock lobtdc_divider clock lobtdc_sequencer code_clock
+    lobtdc_sequencer search_clock lobtdc_sequencer state_clock lobtdc_sync clock
+}
+set flopClocks {}
+foreach path [lsort [glob rtl/*.sv]] {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regexp {\mmodule\s+(\w+)} $text -> module
+    foreach {match clock} [regexp -all -inline {always_ff\s*@\s*\(\s*posedge\s+(\w+)} $text] {
+        lappend flopClocks [list $module $clock]
+    }
+}
+set flopClocks [join [lsort -unique $flopClocks]]
+check reset_every_flop_clock_watched {$flopClocks eq [lrange $watchedClocks 0 end]} "($flopClocks)"
+
 puts "reset: compiling the testbench"
 set bench [compile_bench [file join build tests reset]]
 
@@ -37,6 +57,9 @@ check reset_aborted_in_discharge {[dict exists $result 2 aborted_at_cycle]}
 check reset_whole_reading {[dict exists $result 3 code] && [dict get $result 3 valid] == 1
     && [dict get $result 3 code] == -20} "([expr {[dict exists $result 3 code] ? [dict get $result 3 code] : {none}}])"
 check reset_no_overlap {[dict get $result overlaps] == 0}
+set lateEdges [dict get $result clock_edges_after_valid]
+puts "reset: flop clock edges while VALID was high $lateEdges"
+check reset_clocks_stop_after_valid {$lateEdges == 0} "($lateEdges edges)"
 
 # Raise and drop EN at 32 phases of CLK; the gated clock must never give a runt pulse
 puts "reset: raising and dropping EN at 32 phases of CLK"

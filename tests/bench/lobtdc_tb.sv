@@ -30,7 +30,6 @@ module lobtdc_tb;
   int  early_codes = 0;
   int  code_lead = 0;
   int  short_clock_pulses = 0;
-  real clock_edge = -1.0;
   int  timeouts = 0;
   logic [7:0] last_code;
   logic       last_valid;
@@ -87,14 +86,69 @@ module lobtdc_tb;
       last_valid = VALID;
     end
 
-  // Flag gated clock pulses shorter than 40 % of the period
-  always @(dut.clock) begin
-    if (clock_edge >= 0.0 && $realtime - clock_edge < 0.4 * CLOCK_NS) begin
+  // Flag gated clock pulses shorter than 40 % of the period. The clock input
+  // gate cuts a pulse where EN falls, while every flop is cleared, and only
+  // the synchronisers' clock may start a short pulse where EN rises.
+  real enable_rise = -1.0;
+  real enable_fall = -1.0;
+  always @(posedge EN) enable_rise = $realtime;
+  always @(negedge EN) enable_fall = $realtime;
+
+  task automatic check_clock_edge(input string name, input bit synchroniser, inout real last_edge);
+    if (last_edge >= 0.0 && $realtime - last_edge < 0.4 * CLOCK_NS && $realtime != enable_fall
+        && !(synchroniser && last_edge == enable_rise)) begin
       short_clock_pulses++;
-      $display("short clock pulse at %0.3f ns: %0.3f ns", $realtime, $realtime - clock_edge);
+      $display("short clock pulse on %s at %0.3f ns: %0.3f ns", name, $realtime, $realtime - last_edge);
     end
-    clock_edge = $realtime;
-  end
+    last_edge = $realtime;
+  endtask
+
+  // Count edges at every flop's clock once VALID is high
+  bit after_valid = 1'b0;
+  int clock_edges_after_valid = 0;
+  always @(posedge VALID) if (EN === 1'b1) after_valid = 1'b1;
+  always @(negedge EN) after_valid = 1'b0;
+
+  task automatic check_after_valid(input string name);
+    if (after_valid && EN === 1'b1) begin
+      clock_edges_after_valid++;
+      $display("clock edge on %s at %0.3f ns after VALID", name, $realtime);
+    end
+  endtask
+
+  task automatic watch_clock(input string name, input bit synchroniser, input logic level,
+                             inout real last_edge);
+    check_clock_edge(name, synchroniser, last_edge);
+    if (level === 1'b1)
+      check_after_valid(name);
+  endtask
+
+  // Watch the clock of every flop group
+  real reading_edge = -1.0;
+  real sync_edge = -1.0;
+  real state_edge = -1.0;
+  real search_edge = -1.0;
+  real code_edge = -1.0;
+  real low_edge = -1.0;
+  real middle_edge = -1.0;
+  real high_edge = -1.0;
+  real reference_edge = -1.0;
+  real divider_edge = -1.0;
+  always @(dut.clock) watch_clock("clock", 1'b1, dut.clock, reading_edge);
+  always @(dut.sync.clock) watch_clock("sync.clock", 1'b1, dut.sync.clock, sync_edge);
+  always @(dut.sequencer.state_clock)
+    watch_clock("sequencer.state_clock", 1'b0, dut.sequencer.state_clock, state_edge);
+  always @(dut.sequencer.search_clock)
+    watch_clock("sequencer.search_clock", 1'b0, dut.sequencer.search_clock, search_edge);
+  always @(dut.sequencer.code_clock)
+    watch_clock("sequencer.code_clock", 1'b0, dut.sequencer.code_clock, code_edge);
+  always @(dut.counter.low_clock) watch_clock("counter.low_clock", 1'b0, dut.counter.low_clock, low_edge);
+  always @(dut.counter.middle_clock)
+    watch_clock("counter.middle_clock", 1'b0, dut.counter.middle_clock, middle_edge);
+  always @(dut.counter.high_clock) watch_clock("counter.high_clock", 1'b0, dut.counter.high_clock, high_edge);
+  always @(dut.counter.reference_clock)
+    watch_clock("counter.reference_clock", 1'b0, dut.counter.reference_clock, reference_edge);
+  always @(dut.divider.clock) watch_clock("divider.clock", 1'b0, dut.divider.clock, divider_edge);
 
   // Report each precharge length
   always @(negedge PRE_B) precharge_start = $realtime;
@@ -206,6 +260,7 @@ module lobtdc_tb;
     $display("late_codes = %0d", late_codes);
     $display("early_codes = %0d", early_codes);
     $display("short_clock_pulses = %0d", short_clock_pulses);
+    $display("clock_edges_after_valid = %0d", clock_edges_after_valid);
     $display("enable_low_errors = %0d", enable_low_errors);
     $display("timeouts = %0d", timeouts);
     $finish;
