@@ -11,6 +11,10 @@ export SDC_FILE = $(LOBTDC_ROOT)/flow/constraint.sdc
 # Let the threshold table through, which synthesis maps to gates as a ROM
 export SYNTH_MEMORY_MAX_BITS = 8192
 
+# Leave adders to abc, because the platform's full-adder chains ripple and
+# the divider's subtractions then miss two cycles at the slow corner
+export ADDER_MAP_FILE =
+
 # Timing corners
 LOBTDC_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

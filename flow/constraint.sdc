@@ -41,6 +41,18 @@ set_input_delay 0.0 -clock clk [get_ports {EN TRIG}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {EN TRIG}]
 set_false_path -hold -from [get_ports {EN TRIG}]
 
+# Divider steps
+# The divider's registers are clocked only at its start and on the second
+# cycle of each step. Its own registers are launched two cycles before each
+# capture, the count stops at least two edges before the start, and the
+# reference count is held from the reference discharge, so each step's
+# compare and subtract has two cycles. Three times the denominator is formed
+# at the start and first read two cycles later. Hold stays on the launching edge.
+set divide_launch [get_cells {divider.remainder* divider.quotient* divider.triple* counter.count_* counter.reference_count*}]
+set divide_capture [get_cells {divider.remainder* divider.quotient* divider.triple*}]
+set_multicycle_path -setup 2 -from $divide_launch -to $divide_capture
+set_multicycle_path -hold 1 -from $divide_launch -to $divide_capture
+
 # Search steps
 # The search registers and CODE are clocked only on the second cycle of each
 # search step, and the quotient and the table index that feed them are held

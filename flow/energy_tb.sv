@@ -28,6 +28,10 @@ module lobtdc_energy_tb;
   real        en_rise;
   real        valid_rise;
   string      vcd;
+  bit         dump;
+  int         hold_cycles;
+  int         clock_edges_after_valid = 0;
+  bit         after_valid = 1'b0;
 
   lobtdc_logic dut (
     .CLK,
@@ -51,9 +55,17 @@ module lobtdc_energy_tb;
 
   always #(PERIOD / 2.0) CLK = !CLK;
 
+  // Count edges behind the gate that every flop's clock passes through
+  always @(posedge dut.\reading_gate.gate .GCLK)
+    if (after_valid)
+      clock_edges_after_valid++;
+
   initial begin
-    if (!$value$plusargs("vcd=%s", vcd))
-      $fatal(1, "energy: no +vcd=FILE given");
+    dump = $value$plusargs("vcd=%s", vcd);
+    if (!$value$plusargs("hold_cycles=%d", hold_cycles))
+      hold_cycles = 0;
+    if (!dump && hold_cycles == 0)
+      $fatal(1, "energy: give +vcd=FILE, +hold_cycles=N or both");
 
     // Hold EN low, then raise it away from a clock edge
     #(IDLE_CYCLES * PERIOD + 7.0);
@@ -62,8 +74,10 @@ module lobtdc_energy_tb;
              CODE, VALID, PRE_B, PD_REF, PD_NTC);
 
     // Record every net of the routed top from EN rise to VALID rise
-    $dumpfile(vcd);
-    $dumpvars(0, dut);
+    if (dump) begin
+      $dumpfile(vcd);
+      $dumpvars(0, dut);
+    end
     en_rise = $realtime;
     EN = 1'b1;
 
@@ -75,7 +89,15 @@ module lobtdc_energy_tb;
     if (VALID !== 1'b1)
       $fatal(1, "energy: VALID did not rise within %0d cycles", MAX_CYCLES);
     valid_rise = $realtime;
-    $dumpflush;
+    if (dump)
+      $dumpflush;
+
+    // Hold EN high with VALID up, away from the dumped reading
+    if (hold_cycles > 0) begin
+      after_valid = 1'b1;
+      repeat (hold_cycles) @(posedge CLK);
+      $display("clock_edges_after_valid = %0d", clock_edges_after_valid);
+    end
 
     $display("en_rise_ns = %.3f", en_rise);
     $display("valid_rise_ns = %.3f", valid_rise);

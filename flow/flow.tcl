@@ -116,12 +116,28 @@ set routing [parsed "routing violations" {route_violations $routeLog $drcReport}
 set antennas [parsed "antenna violations" {antenna_violations $routeLog}]
 puts "flow: $routing routing and $antennas antenna violations"
 
+# Count the routed cells and flops
+set netlist [parsed "routed netlist" {read_report [file join $results 6_final.v]}]
+lassign [parsed "routed netlist" {cell_counts $netlist}] cells flops
+puts "flow: $cells cells, $flops of them flops, in the routed netlist"
+
 # Time both corners on the routed layout
 set ::env(LOBTDC_SDC_FILE) $sdc
 set timingLog [file join $work timing.log]
 run_logged "timing the routed layout at corners $::env(CORNERS)" $timingLog \
     openroad -no_init -no_splash -exit [file join $root flow timing.tcl]
-set slacks [parsed "slack report" {worst_slacks [read_report $timingLog] $::env(CORNERS)}]
+set timingText [parsed "timing report" {read_report $timingLog}]
+set slacks [parsed "slack report" {worst_slacks $timingText $::env(CORNERS)}]
+set problems [parsed "setup check" {setup_problems [report_section $timingText check]}]
+parsed "multicycle paths" {object_counts [report_section $timingText multicycle] \
+    {divide_launch divide_capture search_launch search_capture}}
+foreach problem $problems {
+    puts "flow: the constraints leave $problem"
+}
+if {[llength $problems]} {
+    fail "the setup check found [llength $problems] kinds of unconstrained or unclocked pins"
+}
+puts "flow: the setup check finds no unconstrained endpoint"
 
 # Simulate one conversion on the routed netlist
 set models [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
@@ -144,6 +160,18 @@ if {abs([dict get $run code] - $expectedCode) > 1} {
 }
 puts "flow: the routed netlist reads code [dict get $run code] at 20 C"
 
+# Hold EN high after VALID in a second run, which writes no VCD
+set holdLog [file join $work energy_hold.log]
+run_logged "holding EN high for 64 cycles after VALID" $holdLog vvp -n $simulation +hold_cycles=64
+set hold [figures [parsed "gate-level hold run" {read_report $holdLog}]]
+if {![dict exists $hold clock_edges_after_valid]} {
+    fail "the gate-level hold run printed no count of clock edges"
+}
+if {[dict get $hold clock_edges_after_valid] != 0} {
+    fail "the routed netlist's flops saw [dict get $hold clock_edges_after_valid] clock edges while VALID was high"
+}
+puts "flow: no flop of the routed netlist sees a clock edge while VALID is high"
+
 # Read the conversion's activity into the typical corner's power
 set typical [lsearch -inline -glob $::env(LIB_FILES) *tt_025C_1v80.lib]
 if {$typical eq ""} {
@@ -158,13 +186,45 @@ set powerText [parsed "power report" {read_report $powerLog}]
 set power [parsed "power report" {total_power [report_section $powerText power]}]
 set annotated [parsed "activity report" {annotated_share [report_section $powerText activity]}]
 set energy [parsed "conversion energy" {conversion_energy $power $runText}]
+if {$annotated < 95.0} {
+    fail "the VCD annotated only [format %.2f $annotated]% of the pins"
+}
 
-# Print the figures
+# Split the energy into register groups
+set instancePowers [parsed "instance power report" {instance_powers [report_section $powerText instances]}]
+set loads [parsed "load report" {instance_loads [report_section $powerText loads]}]
+set groups [parsed "group powers" {group_powers $instancePowers $loads}]
+set groupTotal [tcl::mathop::+ {*}[dict values $groups]]
+if {abs($groupTotal - $power) > 0.01 * $power} {
+    fail "the instances add up to $groupTotal W against the total of $power W"
+}
+
+# Compare the routed TRIG net with the load that the benches put on TRIG
+set trigger [parsed "TRIG net report" {net_load [report_section $powerText trigger] TRIG]}]
+if {[dict get $trigger loads] ne {sync.trigger_buffer/A} || [dict get $trigger driver] ne "TRIG"} {
+    fail "TRIG drives [dict get $trigger loads], not the fixed buffer sync.trigger_buffer alone"
+}
+set decks {}
+foreach deck {bench/ratio.sp bench/conv.sp} {
+    lappend decks [parsed "bench deck" {read_report [file join $root $deck]}]
+}
+set frontEnd [parsed "front end" {read_report [file join $root spice lobtdc_frontend.spice]}]
+set kitSpice [parsed "kit netlist" {read_report [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]}]
+set benchLoad [parsed "bench load on TRIG" {trigger_bench_load $decks $frontEnd $kitSpice [read_report $typical]}]
+puts [format "flow: routed TRIG net %.2f fF (%.2f fF of wire), benches' load on TRIG %.2f fF" \
+    [dict get $trigger total] [dict get $trigger wire] $benchLoad]
+if {$benchLoad < [dict get $trigger total]} {
+    fail "the benches load TRIG with less than the routed TRIG net"
+}
+
+# Print the figures, every check having passed
 puts "violations = [expr {$routing + $antennas}]"
 puts "setup_slack_ns = [format %.4f [dict get $slacks setup]]"
 puts "hold_slack_ns = [format %.4f [dict get $slacks hold]]"
 puts "logic_energy_nj = [format %.3f $energy]"
-puts "annotated_pct = [format %.2f $annotated]"
-if {$annotated < 95.0} {
-    fail "the VCD annotated only [format %.2f $annotated]% of the pins"
+dict for {group groupPower} $groups {
+    puts "logic_energy_${group}_nj = [format %.3f [expr {$energy * $groupPower / $groupTotal}]]"
 }
+puts "annotated_pct = [format %.2f $annotated]"
+puts "trig_net_ff = [format %.3f [dict get $trigger total]]"
+puts "trig_bench_load_ff = [format %.3f $benchLoad]"

@@ -15,4 +15,28 @@ puts "== activity"
 report_activity_annotation
 puts "== power"
 report_power -digits 6
+
+# Report each instance, and what each instance drives
+puts "== instances"
+report_power -instances [get_cells *] -digits 6
+puts "== loads"
+foreach instance [[ord::get_db_block] getInsts] {
+    set loads {}
+    foreach term [$instance getITerms] {
+        if {[[$term getMTerm] getIoType] ne "OUTPUT" || [$term getNet] eq "NULL"} continue
+        foreach other [[$term getNet] getITerms] {
+            if {[$other getInst] ne $instance} {
+                lappend loads [[$other getInst] getName]
+            }
+        }
+        foreach port [[$term getNet] getBTerms] {
+            lappend loads [$port getName]
+        }
+    }
+    puts [join [concat [list [$instance getName]] [lsort -unique $loads]]]
+}
+
+# Report the routed TRIG net
+puts "== trigger"
+report_net -digits 6 TRIG
 puts "== end"

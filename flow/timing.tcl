@@ -15,7 +15,14 @@ foreach corner $::env(CORNERS) {
 # Constrain with the clock tree in place
 set ::clock_tree_built 1
 source $::env(LOBTDC_SDC_FILE)
+
+# List unconstrained endpoints and other gaps in the constraints
+puts "== check"
 check_setup -verbose
+puts "== multicycle"
+foreach name {divide_launch divide_capture search_launch search_capture} {
+    puts "$name [llength [set $name]]"
+}
 
 # Report the worst slack of each group
 foreach corner $::env(CORNERS) {

@@ -53,4 +53,78 @@ check_error activity_without_unannotated {annotated_share [report_section $garbl
 check_error power_section_missing {report_section [case flow_run.txt] power} {*no power section*}
 check_error energy_without_valid {conversion_energy $watts [case flow_run_no_valid.txt]} {*valid_rise_ns*}
 
+# Setup check and the multicycle path lists
+puts "flow: setup check and multicycle lists"
+check setup_check_clean {[llength [setup_problems ""]] == 0}
+set problems [setup_problems [case flow_check_unconstrained.txt]]
+check setup_check_unconstrained {$problems eq {{2 unconstrained endpoints} {1 unclocked register/latch pin}}} "($problems)"
+check_error setup_check_garbled {setup_problems [case flow_check_garbled.txt]} {unexpected line*}
+check multicycle_counts {[dict get [object_counts [case flow_multicycle.txt] {divide_launch search_capture}] divide_launch] == 64}
+check_error multicycle_empty {object_counts [case flow_multicycle_empty.txt] {divide_launch divide_capture}} {divide_capture matches no instance}
+check_error multicycle_missing {object_counts [case flow_multicycle.txt] {divide_launch step_launch}} {no count of step_launch}
+
+# Routed TRIG net and the benches' load
+puts "flow: TRIG net and the benches' load on it"
+set trigger [net_load [case flow_trig_net.txt] TRIG]
+check trig_net_total {[near [dict get $trigger total] 2.13 1e-9]}
+check trig_net_wire {[near [dict get $trigger wire] 0.33 1e-9]}
+check trig_net_one_buffer {[dict get $trigger loads] eq {sync.trigger_buffer/A} && [dict get $trigger driver] eq "TRIG"}
+set twoLoads [net_load [case flow_trig_net_two_loads.txt] TRIG]
+check trig_net_two_loads {[llength [dict get $twoLoads loads]] == 2 && [near [dict get $twoLoads total] 10.3 1e-9]}
+check_error trig_net_garbled {net_load [case flow_trig_net_garbled.txt] TRIG} {unexpected line*}
+check_error trig_net_other_net {net_load [case flow_trig_net.txt] EN} {*not EN*}
+check_error trig_net_missing {net_load "Net TRIG" TRIG} {*lacks*}
+set liberty [case flow_liberty.txt]
+check liberty_buffer_input {[near [liberty_pin_capacitance $liberty sky130_fd_sc_hd__buf_2 A] 1.727 1e-9]}
+check liberty_inverter_input {[near [liberty_pin_capacitance $liberty sky130_fd_sc_hd__inv_4 A] 9.0 1e-9]}
+check_error liberty_no_cell {liberty_pin_capacitance $liberty sky130_fd_sc_hd__buf_8 A} {*no cell*}
+check_error liberty_output_pin {liberty_pin_capacitance $liberty sky130_fd_sc_hd__buf_2 X} {*no capacitance*}
+set kit [case flow_kit_cells.txt]
+set light [case flow_deck_light.sp]
+set heavy [case flow_deck_heavy.sp]
+set frontEnd [case flow_frontend_wire.sp]
+check bench_load_light_first {[near [trigger_bench_load [list $light $heavy] $frontEnd $kit $liberty] 2.727 1e-9]}
+check bench_load_light_last {[near [trigger_bench_load [list $heavy $light] $frontEnd $kit $liberty] 2.727 1e-9]}
+check bench_load_heavy {[near [trigger_bench_load [list $heavy] $frontEnd $kit $liberty] 10.5 1e-9]}
+check_error bench_load_unknown_element {trigger_bench_load [list $light [case flow_deck_unknown.sp]] $frontEnd $kit $liberty} {*rleak*}
+set bareFrontEnd ".subckt lobtdc_frontend SENSE TRIG VDDA VSS\nxtrigger SENSE TRIG VDDA VSS lobtdc_schmitt\n.ends"
+check_error bench_load_no_wire {trigger_bench_load [list $light] $bareFrontEnd $kit $liberty} {no load on trig*}
+check_error bench_load_unknown_cell {trigger_bench_load [list $light] $frontEnd {} $liberty} {*no subcircuit*}
+
+# Cells and flops of the routed netlist
+puts "flow: cells and flops"
+check cell_counts {[cell_counts [case flow_netlist.v]] eq {4 2}} "([cell_counts [case flow_netlist.v]])"
+check_error cell_counts_empty {cell_counts "module lobtdc_logic; endmodule"} {*no kit cell*}
+
+# Register groups by name and by the registers that logic feeds
+puts "flow: energy groups"
+foreach {name group} {
+    {sync.trig_meta$_DFF_PN0_} synchronisers
+    {sync.trigger_buffer} synchronisers
+    {counter.count_high[3]$_DFF_PN0_} counter
+    {counter.reference_error$_DFF_PN0_} counter
+    {divider.quotient[21]$_DFF_PN0_} divider
+    {divider.phase$_DFF_PN0_} divider
+    {sequencer.probe[7]$_DFF_PN0_} search_table
+    {sequencer.CODE[0]$_DFF_PN0_} code
+    {sequencer.PD_NTC$_DFF_PN0_} sequencer
+    {sequencer.phase$_DFF_PN0_} sequencer
+    {sequencer.code_gate.gate} clock_tree
+    {clock_input.gate} clock_tree
+    {clkbuf_leaf_3_clock} clock_tree
+} {
+    check group_of_[regsub -all {\W+} $name _] {[instance_group $name {}] eq $group} "([instance_group $name {}])"
+}
+set powers [instance_powers [case flow_instances.txt]]
+set loads [instance_loads [case flow_loads.txt]]
+set groups [group_powers $powers $loads]
+foreach {group watts} {divider 3.2e-6 code 1.6e-7 search_table 6.5e-7 counter 1e-6 synchronisers 5e-7
+        sequencer 6e-7 clock_tree 2.3e-6 other 1e-12} {
+    check group_power_$group {[near [dict get $groups $group] $watts 1e-15]} "([dict get $groups $group] W)"
+}
+check group_power_sum {[near [tcl::mathop::+ {*}[dict values $groups]] [tcl::mathop::+ {*}[dict values $powers]] 1e-15]}
+check_error group_power_load_missing {group_powers $powers [instance_loads [case flow_loads_missing.txt]]} {*lacks _1301_*}
+check_error group_power_unknown_endpoint {group_powers $powers [instance_loads [case flow_loads_unknown.txt]]} {*mystery_cell*}
+check_error instance_power_garbled {instance_powers [case flow_instances_garbled.txt]} {unexpected line*}
+
 finish

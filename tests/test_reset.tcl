@@ -25,7 +25,8 @@ check reset_no_initial_blocks {[llength $initialBlocks] == 0} "($initialBlocks)"
 puts "reset: listing the flop clocks in rtl/"
 set watchedClocks {
     lobtdc_counter high_clock lobtdc_counter low_clock lobtdc_counter middle_clock
-    lobtdc_counter reference_clock lobtdc_divider clock lobtdc_sequencer code_clock
+    lobtdc_counter reference_clock lobtdc_divider clock lobtdc_divider step_clock
+    lobtdc_divider triple_clock lobtdc_sequencer code_clock
     lobtdc_sequencer search_clock lobtdc_sequencer state_clock lobtdc_sync clock
 }
 set flopClocks {}

@@ -134,6 +134,8 @@ module lobtdc_tb;
   real high_edge = -1.0;
   real reference_edge = -1.0;
   real divider_edge = -1.0;
+  real step_edge = -1.0;
+  real triple_edge = -1.0;
   always @(dut.clock) watch_clock("clock", 1'b1, dut.clock, reading_edge);
   always @(dut.sync.clock) watch_clock("sync.clock", 1'b1, dut.sync.clock, sync_edge);
   always @(dut.sequencer.state_clock)
@@ -149,6 +151,10 @@ module lobtdc_tb;
   always @(dut.counter.reference_clock)
     watch_clock("counter.reference_clock", 1'b0, dut.counter.reference_clock, reference_edge);
   always @(dut.divider.clock) watch_clock("divider.clock", 1'b0, dut.divider.clock, divider_edge);
+  always @(dut.divider.step_clock)
+    watch_clock("divider.step_clock", 1'b0, dut.divider.step_clock, step_edge);
+  always @(dut.divider.triple_clock)
+    watch_clock("divider.triple_clock", 1'b0, dut.divider.triple_clock, triple_edge);
 
   // Report each precharge length
   always @(negedge PRE_B) precharge_start = $realtime;
