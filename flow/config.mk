@@ -38,5 +38,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LOBTDC_ROOT)/flow/post_cts.tcl
 export LOBTDC_SDC_FILE = $(SDC_FILE)
 
-# Build the clock tree without dummy loads, which only balance it and draw clock power
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+# Build the clock tree from small buffers, without dummy loads or delay
+# buffers, which only balance it and draw clock power. Behind the gates each
+# group has at most 40 flops, which a clkbuf_2 tree serves.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+	-root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}

@@ -55,10 +55,11 @@ set_multicycle_path -hold 1 -from $divide_launch -to $divide_capture
 
 # Search steps
 # The search registers and CODE are clocked only on the second cycle of each
-# search step, and the quotient and the table index that feed them are held
-# from the step before, so the table look-up and its compare have two cycles.
-# Hold stays on the launching edge.
-set search_launch [get_cells {sequencer.probe* sequencer.search_index*}]
+# search step. The table index that feeds them is held from the step before,
+# and the quotient from the division's last step, three edges before the
+# first search step ends, so the table look-up and its compare have two
+# cycles. Hold stays on the launching edge.
+set search_launch [get_cells {sequencer.probe* sequencer.search_index* divider.quotient*}]
 set search_capture [get_cells {sequencer.probe* sequencer.search_index* sequencer.CODE*}]
 set_multicycle_path -setup 2 -from $search_launch -to $search_capture
 set_multicycle_path -hold 1 -from $search_launch -to $search_capture

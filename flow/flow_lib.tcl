@@ -362,8 +362,8 @@ set ::energy_groups {
     sequencer     {^sequencer\.(state|phase|PRE_B|PD_REF|PD_NTC|VALID)}
 }
 
-# Clock gates and the clock tree's own buffers
-set ::clock_tree_pattern {^(clock_input\.gate|.*gate\.gate|clkbuf_.*|clkload.*)$}
+# Clock gates and the clock tree's own buffers, delay buffers and loads
+set ::clock_tree_pattern {^(clock_input\.gate|.*gate\.gate|clkbuf_.*|clkload.*|delaybuf_.*)$}
 
 # Register group that a clock gate clocks
 set ::gate_groups {
@@ -442,7 +442,7 @@ proc instance_group {name endpoints} {
 # Power of each instance in watts from report_power -instances
 proc instance_powers {text} {
     set powers [dict create]
-    set number {[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    set number {-?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [regexp {^(Internal|Power|-+$|Group)} $line]} continue

@@ -112,6 +112,7 @@ foreach {name group} {
     {sequencer.code_gate.gate} clock_tree
     {clock_input.gate} clock_tree
     {clkbuf_leaf_3_clock} clock_tree
+    {delaybuf_2_clk} clock_tree
 } {
     check group_of_[regsub -all {\W+} $name _] {[instance_group $name {}] eq $group} "([instance_group $name {}])"
 }
