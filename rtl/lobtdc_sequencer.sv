@@ -58,6 +58,7 @@ module lobtdc_sequencer #(
   logic       search_last;
   logic       discharge_end;
   logic       thermistor_error;
+  logic       state_enable;
   logic       state_clock;
   logic       search_clock;
   logic       code_clock;
@@ -105,11 +106,25 @@ module lobtdc_sequencer #(
     endcase
   end
 
-  // Clock the state on its changes, every search cycle and once more to
-  // raise VALID. After that no flop sees an edge until EN falls.
+  // Clock the state wherever it may change, every search cycle and once
+  // more to raise VALID. After that no flop sees an edge until EN falls. The
+  // enable is a cheap superset of a change, because it must settle before
+  // the gates, ahead of the registers' own tree: a precharge can end only
+  // where the low count bits are all ones, and a discharge only on TRIG or
+  // with the high count bits all ones.
+  always_comb
+    case (state)
+      OFF:                          state_enable = en_sync;
+      PRECHARGE_REF, PRECHARGE_NTC: state_enable = &count[3:0];
+      DISCHARGE_REF, DISCHARGE_NTC: state_enable = trig_sync || &count[15:8];
+      DIVIDE:                       state_enable = !divider_busy;
+      DONE:                         state_enable = !VALID;
+      default:                      state_enable = 1'b1;
+    endcase
+
   lobtdc_clock_gate state_gate (
     .CLK,
-    .enable(next_state != state || state == SEARCH || (state == DONE && !VALID)),
+    .enable(state_enable),
     .GCLK(state_clock)
   );
 
