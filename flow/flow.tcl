@@ -200,7 +200,7 @@ if {abs($groupTotal - $power) > 0.01 * $power} {
 }
 
 # Compare the routed TRIG net with the load that the benches put on TRIG
-set trigger [parsed "TRIG net report" {net_load [report_section $powerText trigger] TRIG]}]
+set trigger [parsed "TRIG net report" {net_load [report_section $powerText trigger] TRIG}]
 if {[dict get $trigger loads] ne {sync.trigger_buffer/A} || [dict get $trigger driver] ne "TRIG"} {
     fail "TRIG drives [dict get $trigger loads], not the fixed buffer sync.trigger_buffer alone"
 }
