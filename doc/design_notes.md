@@ -78,7 +78,7 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Trip level high at the skewed corner.** VL/VDD reaches 0.469 at fs, 1.4 V, against the block budget of 0.25 to 0.45, and 0.388 at sf (``make crossings``). VL follows the standard-threshold feedback PMOS xp3 against the low-threshold xp1, whose thresholds do not track across the skewed corners. No row is missed there, because a higher VL only shortens both discharges, so it is listed in signoff/pending.
 
-**Capacitance between the plates of each MIM unit.** Magic's extraction puts 79 fF between the plates of one 30 x 30 um unit on top of the kit's device model, 13.8 pF on SENSE for the array (4.6 %). It cancels in the ratio but lengthens both discharges and the precharge energy. It is kept as extracted, because the sign-off extraction is the judge, and the model takes its C from a measurement on the extracted SENSE node.
+**Capacitance between the plates of each MIM unit.** Magic's extraction puts 79 fF between the plates of one 30 x 30 um unit on top of the kit's device model, 13.8 pF on SENSE for the array (4.6 %). It cancels in the ratio but lengthens both discharges and the precharge energy. It is not wiring: about 13.0 pF of it is Magic's metal 4 over metal 3 rule applied through the capacitor's top plate. It is kept as extracted, as a stated conservative bias of about 4 % on C, because the sign-off extraction is the judge, and the model takes its C from a measurement on the extracted SENSE node.
 
 ## Benches
 
@@ -115,3 +115,5 @@ Each entry records a design failure met while building lobtdc, its cause and its
 ## Block decks
 
 **A missing analysis read another's vectors.** When the trigger and precharge decks' arithmetic moved into measure includes, a precharge run with the operating point alone printed cap_pf = 0, because a vector of the same name was found in another plot. Each include now opens an empty plot first and names the plot of each analysis, so a missing analysis gives no figure.
+
+**Block decks lost their cells with the assembly.** Once the front end is drawn as one cell, signoff supplies lobtdc_frontend alone, because a listed parent hides its children, and a deck that names lobtdc_schmitt or lobtdc_precharge would find no cell. The trigger, jitter and precharge decks now drive the trigger and the precharge switch through the front end's own ports, with the other switches held off by kit buffers. The trigger then sees the array and the wiring of the drawn SENSE node instead of an ideal 300 pF, so the model can no longer take the discharge slopes from the deck's resistor and capacitor values. The trigger deck measures both slopes where IN crosses each trip level, by a central difference over 40 ns, since ngspice's meas has no working derivative (``deriv`` reports that it is not supported), and the jitter deck takes its slope and discharge time from its own transient in the same way.
