@@ -49,7 +49,7 @@ foreach tool {make yosys openroad iverilog vvp} {
     }
 }
 
-# Take the core count from the machine, which taskset can narrow
+# Take the core count from nproc, which follows taskset and OMP_NUM_THREADS
 if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
     fail "nproc gave no core count: $cores"
 }

@@ -64,6 +64,10 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Gated logic never cleared in d_cosim.** With the clock gated, the Verilator logic kept its all-zero start with EN low, because no falling EN and no clock edge reached a flop. PRE_B and PD_REF sat at 0 and the cosim test read CODE 0x00. The cosim wrapper starts the core's EN high and lets it follow the pin from the first evaluation, which gives the clear its falling edge.
 
+**Divider adders too slow.** The platform's full-adder chains ripple, and with them the divider's subtractions missed their two cycles at ss_n40C_1v35. The flow leaves adders to abc (ADDER_MAP_FILE is empty), which builds faster carries.
+
+**State gate enable too deep.** The state register's gate was enabled where the next state differed from the state. That enable comes through the whole next-state logic and must settle before the gate's latch, which sits ahead of the tree. The enable is now a cheap superset of a state change (the low count bits all ones in a precharge, TRIG or the high count bits all ones in a discharge), and a clock without a change only reloads the same state.
+
 ## Layout
 
 **Stale cell view broke the GDS.** A second ``make layout`` loaded the .mag saved by the first run, which names generated device cells that were never saved. Magic wrote an empty GDS and the script still reported success. Each cell's .mag is now deleted before the cell is drawn again, and both the script and the make target fail on an empty GDS.
@@ -108,9 +112,15 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Untimed synchroniser inputs.** With no input delay on EN and TRIG, OpenSTA left the clock gate's latch input and the first TRIG synchroniser flop untimed. Both inputs get a zero input delay, a 5 ns bound on wire and buffer delay, and no hold check.
 
-**Routing congestion on the lower metals.** At the stock layer adjustments the first detailed routing pass had about 1,500 violations, mostly metal 1 shorts. Derating metal 1 by 0.5 and metal 2 by 0.4 for global routing, at 30 % core utilisation, routes with no violation, and the whole flow takes about 4 minutes on 4 cores.
+**Routing congestion on the lower metals.** At the stock layer adjustments the first detailed routing pass had about 1,500 violations, mostly metal 1 shorts. Derating metal 1 by 0.5 and metal 2 by 0.4 for global routing, at 30 % core utilisation, routes with no violation, and the whole flow took about 4 minutes on 4 cores. Under ``signoff sim`` the flow gets one core, and the OpenROAD flow then takes about 10.5 minutes.
 
-**Logic energy ten times the front end's.** The first routed logic drew 37.2 nJ in a reading at 20 C, against 3.7 nJ for the front end (``flow`` bench, typical Liberty). About half was the clock, and the dummy loads that the clock tree builder adds for balance took about a tenth. The tree is now built without them, which gives 34.6 nJ with no loss of slack. The flops' own clock pins remain the largest share, since 118 flops are clocked for every cycle of a reading. Gating the divider, table and code registers outside their own steps is the next step.
+**Logic energy ten times the front end's.** The first routed logic drew 37.2 nJ in a reading at 20 C, against 3.7 nJ for the front end (``flow`` bench, typical Liberty). About half was the clock, and the dummy loads that the clock tree builder adds for balance took about a tenth. The tree is now built without them, which gives 34.6 nJ with no loss of slack. The flops' own clock pins remained the largest share, since 118 flops were clocked for every cycle of a reading.
+
+**Flops clocked through the whole reading.** With one clock for every register, the flops' clock pins and the tree took most of the 34.6 nJ. Each register group now has its own kit clock gate, enabled only in its own steps, one gate stops every clock once VALID has risen, and CLK enters through one AND gate on EN. The clock tree is built from clkbuf_1 and clkbuf_2 without delay buffers. The routed logic then draws 5.77 nJ in a reading at 20 C, of which 3.67 nJ is the clock tree and its gates and 1.38 nJ the counter (``flow`` bench on its own, typical Liberty, 99.98 % of the pins annotated).
+
+**Negative internal power.** OpenSTA's instance power report gives some cells a negative internal power, and the instance parser took no sign, so it stopped on those lines. The parser now reads a signed number.
+
+**Stray bracket in the TRIG report call.** The flow script closed one bracket too many in its call of the TRIG net parser, which then looked for a net named TRIG] and stopped the flow after the power report. The bracket was removed.
 
 ## Block decks
 
