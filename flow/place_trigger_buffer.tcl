@@ -1,7 +1,9 @@
 # lobtdc trigger buffer at the TRIG pin
 
-# Move the TRIG buffer beside its pin after global placement; detailed
-# placement then puts it on the nearest free site
+# Fix the TRIG buffer on the first site of the row beside its pin after
+# global placement. It is placed FIRM, because the detailed placer otherwise
+# gives that site to another cell with a pin on the left edge and moves the
+# buffer a row or more away, which lengthens the TRIG wire.
 set block [ord::get_db_block]
 set buffer [$block findInst sync.trigger_buffer]
 set port [$block findBTerm TRIG]
@@ -13,8 +15,24 @@ if {[llength $pins] != 1} {
     error "TRIG has [llength $pins] pins, expected one"
 }
 set box [[lindex $pins 0] getBBox]
-set core [$block getCoreArea]
 set y [expr {([$box yMin] + [$box yMax]) / 2}]
-$buffer setLocation [$core xMin] $y
-$buffer setPlacementStatus PLACED
-puts "sync.trigger_buffer moved to ([$core xMin], $y) beside TRIG"
+
+# Find the row that holds the pin's centre
+set found ""
+foreach row [$block getRows] {
+    set rowBox [$row getBBox]
+    if {$y >= [$rowBox yMin] && $y < [$rowBox yMax]} {
+        set found $row
+        break
+    }
+}
+if {$found eq ""} {
+    error "no row lies beside the TRIG pin at y = $y"
+}
+
+# Place the buffer on the row's first site, in the row's orientation
+lassign [$found getOrigin] rowX rowY
+$buffer setOrient [$found getOrient]
+$buffer setLocation $rowX $rowY
+$buffer setPlacementStatus FIRM
+puts "sync.trigger_buffer fixed at ($rowX, $rowY) in [$found getName] beside TRIG"
