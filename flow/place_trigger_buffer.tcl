@@ -36,3 +36,17 @@ $buffer setOrient [$found getOrient]
 $buffer setLocation $rowX $rowY
 $buffer setPlacementStatus FIRM
 puts "sync.trigger_buffer fixed at ($rowX, $rowY) in [$found getName] beside TRIG"
+
+# Connect the buffer's supply pins, which the floorplan's global connection
+# skipped because the buffer is dont_touch
+set cell [get_cells sync.trigger_buffer]
+unset_dont_touch $cell
+global_connect
+set_dont_touch $cell
+foreach pin {VPWR VGND VPB VNB} {
+    set term [$buffer findITerm $pin]
+    if {$term eq "NULL" || [$term getNet] eq "NULL"} {
+        error "sync.trigger_buffer/$pin is not connected"
+    }
+}
+puts "sync.trigger_buffer supply pins connected to [[[$buffer findITerm VPWR] getNet] getName] and [[[$buffer findITerm VGND] getNet] getName]"

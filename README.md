@@ -20,7 +20,7 @@ lobtdc is a thermistor-to-digital converter IP for SKY130. An external 100 kOhm 
 
 ## Results
 
-Figures come from `bash .ci/run` in a clean clone, which ran `signoff run signoff/lobtdc.toml` and `signoff run signoff/lobtdc_core.toml` at the corners tt (1.8 V, 25 C), ss_cold (1.4 V, -6 C, resistors and capacitors high) and ff_hot (1.95 V, 64 C, low). The four front-end cells are simulated as extracted from their layout (capacitance only), joined by lobtdc_frontend with estimated wire loads between the cells. The kit buffers of the benches and the synthesised logic of the idle deck are the kit's SPICE netlists, and the logic of the conversion deck is the RTL in Verilator.
+Figures come from `bash .ci/run` in a clean clone, which ran `signoff run signoff/lobtdc.toml` and `signoff run signoff/lobtdc_core.toml` at the corners tt (1.8 V, 25 C), ss_cold (1.4 V, -6 C, resistors and capacitors high) and ff_hot (1.95 V, 64 C, low). The four front-end cells are simulated as extracted from their layout (capacitance only), joined by lobtdc_frontend with estimated wire loads between the cells. The kit buffers of the benches and the synthesised logic of the idle deck are the kit's SPICE netlists, and the logic of the conversion deck is the RTL in Verilator. The logic's rows (the idle current and the routed logic) and the logic's energy come from the ``idle`` and ``flow`` benches run alone with `signoff sim` on the logic with its clock gates, at each corner for ``idle``.
 
 | Row | Limit | Result | Worst case | Source |
 |---|---|---|---|---|
@@ -34,22 +34,22 @@ Figures come from `bash .ci/run` in a clean clone, which ran `signoff run signof
 | Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.052 % | ss_cold (0.033 % at tt, 0.030 % at ff_hot) | jitter, extracted trigger |
 | Model against transistors, raw reference discharge time | at most 0.5 % | 0.008 % | ff_hot (0.006 % at tt, 0.0004 % at ss_cold) | model, extracted cells |
 | Transfer error -6 to 64 C from the raw CODE, quantisation included | at most 1 C (stretch 0.5 C) | 0.30 C | all three corners (0.275 C with a fitted offset, for information) | model with the RTL in Icarus |
-| Current with EN low at 64 C (stretch) | at most 20 nA | 303 nA, not met | ff_hot 325 nA, ss_cold 182 nA | idle, extracted cells and the logic's kit cells |
+| Current with EN low at 64 C (stretch) | at most 20 nA | 20.3 nA at tt, not met | ff_hot 44.7 nA (ss_cold 9.7 nA) | idle, extracted cells and the logic's kit cells |
 | Logic bench around the model: failures | 0 | 0 of 31 cases | | logic, RTL and model in Icarus |
 | Unknown outputs after reset in Icarus | 0 | 0 | | logic, RTL |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | flow, ORFS sky130hd |
-| Routed logic: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.43 ns | slow corner, on the 5 ns bound from EN to the flops' clear (14.0 ns on clocked paths) | flow, ORFS sky130hd |
-| Routed logic: worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.138 ns | fast corner | flow, ORFS sky130hd |
+| Routed logic: worst setup slack, slow and fast corners, 5 % derate, 64 MHz | at least 0 ns | 0.938 ns | slow corner, on a two-cycle search path into CODE (1.95 ns on the counter's full-rate paths) | flow, ORFS sky130hd |
+| Routed logic: worst hold slack, slow and fast corners, 5 % derate, 64 MHz | at least 0 ns | 0.105 ns | fast corner (0.919 ns at the slow corner) | flow, ORFS sky130hd |
 | DRC errors, KLayout and Magic decks, four cells | 0 | 0 | | lobtdc_core.toml, layout |
 | LVS, four cells | match | match | | lobtdc_core.toml, layout |
 
-The energy of one reading at 20 C and 1.8 V splits into 3.66 nJ drawn by the front end from VDDA (``conv`` at tt, extracted cells) and 34.6 nJ drawn by the logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, 99.96 % of the pins annotated). The clock tree takes 43 % of the logic's share and the flops 43 %, nearly all of it their clock pins, because 118 flops are clocked through the whole reading (``flow`` bench, OpenSTA's power report).
+The energy of one reading at 20 C and 1.8 V splits into 3.66 nJ drawn by the front end from VDDA (``conv`` at tt, extracted cells) and 5.77 nJ drawn by the logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, 99.98 % of the pins annotated). Each register group has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen. Of the logic's share, the clock gates and the clock tree take 3.67 nJ, the counter 1.38 nJ, the synchronisers 0.49 nJ, the sequencer 0.11 nJ, the search and the table 0.08 nJ, the divider 0.06 nJ and the CODE registers 0.002 nJ (the same run, split by OpenSTA's instance power report).
 
-The routed logic is timed with a 32 MHz clock on CLK (0.2 ns setup and 0.05 ns hold uncertainty), a derate of 0.95 early and 1.05 late on cells and nets, every input driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. Outputs have 4.0 ns of external delay for setup and -0.5 ns for hold, counted from the mean clock arrival at the registers, which stands for a host that captures CODE and VALID on CLK with 2 ns setup, 0.5 ns hold and up to 2 ns of wire. EN and TRIG are asynchronous and enter two-flop synchronisers (EN also the clock gate's latch), so they have a 5 ns bound on their wire and buffer delay and no hold check. The flow (flow/config.mk, flow/constraint.sdc) uses the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty as its slow and fast corners.
+The routed logic is timed with a 64 MHz clock on CLK, the highest rate that the logic must meet, (0.2 ns setup and 0.05 ns hold uncertainty), a derate of 0.95 early and 1.05 late on cells and nets, every input driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. Outputs have 4.0 ns of external delay for setup and -0.5 ns for hold, counted from the mean clock arrival at the registers, which stands for a host that captures CODE and VALID on CLK with 2 ns setup, 0.5 ns hold and up to 2 ns of wire. EN and TRIG are asynchronous and enter two-flop synchronisers (EN also the clock gate's latch), so they have a 5 ns bound on their wire and buffer delay and no hold check. The flow (flow/config.mk, flow/constraint.sdc) uses the kit's ss_n40C_1v35 and ff_n40C_1v95 Liberty as its slow and fast corners. The counting path (synchronisers, counter and stop) is timed at the full rate. The divider and the search take two cycles a step, so their paths are multicycle paths of two cycles in the SDC, and the RTL holds their inputs for both cycles. TRIG enters through one fixed sky130_fd_sc_hd__buf_2 at the macro's left edge, which faces the trigger. The flow prints the routed TRIG net's capacitance (2.32 fF) beside the load that the benches put on TRIG (2.73 fF, a buf_2 input and the 1 fF wire estimate of lobtdc_frontend) and fails if the benches' load is the smaller. The OpenROAD flow took 630 s on the one core that ``signoff sim`` gives the bench.
 
 signoff's own table labels the rows of lobtdc.toml "met on the schematic", although each run folder's cells.spice holds the extracted netlists of the four cells. That label is listed in signoff/pending as a tool row.
 
-The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V). There the trigger takes about 11.7 ns to switch, which adds to both discharge times and does not cancel. The idle current is the front end's leakage (1.4 nA at tt, 6.8 nA at ff_hot) and about 300 nA in the logic, most of it the clock gate's CLK input, which keeps toggling while EN is low. Coming near 20 nA needs the hub to stop CLK while EN is low and to switch off the logic's supply.
+The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V). There the trigger takes about 11.7 ns to switch, which adds to both discharge times and does not cancel. CLK enters the logic through one small AND gate on EN, so a running CLK with EN low toggles nothing behind that gate. The idle current is then leakage: 1.2 nA in the front end and 19.1 nA in the logic at tt, and 6.5 nA and 38.2 nA at ff_hot, against 303 nA at tt before. Meeting 20 nA at tt and ff_hot needs the logic's supply to be switched off while EN is low.
 
 Both runs ended with a last line of SIGNOFF PASS, the only result that is signed off. The stretch row idle_current is missed and gates nothing, and signoff/pending lists it with the other open items (the trigger's trip level at the fs crossing and signoff's netlist label). The four planted faults were caught: an NTC pin wire load entered in picofarads fails the ratio row over mismatch (-3.5 % at tt, thermistor 64 C), a precharge switch drawn in regular Vt at minimum length fails the model's agreement at ff_hot (0.61 %, leakage that the model has no term for), a divider that drops the centring fails the logic bench (one case, 18 thermistor counts against 256), and a pull-down strap loop that stops one pair short fails LVS. The whole CI run took 49 minutes on 8 cores.
 
