@@ -5,7 +5,9 @@ source /opt/signoff/sdc.tcl
 current_design lobtdc_logic
 
 # Clock
-create_clock -name clk -period 31.25 [get_ports CLK]
+# 64 MHz, the highest rate of the on-chip ring oscillator, which covers the
+# host's 32 MHz
+create_clock -name clk -period 15.625 [get_ports CLK]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -38,3 +40,26 @@ set_output_delay {*}$outside -min -0.5 [all_outputs]
 set_input_delay 0.0 -clock clk [get_ports {EN TRIG}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {EN TRIG}]
 set_false_path -hold -from [get_ports {EN TRIG}]
+
+# Divider steps
+# The divider's registers are clocked only at its start and on the second
+# cycle of each step. Its own registers are launched two cycles before each
+# capture, the count stops at least two edges before the start, and the
+# reference count is held from the reference discharge, so each step's
+# compare and subtract has two cycles. Three times the denominator is formed
+# at the start and first read two cycles later. Hold stays on the launching edge.
+set divide_launch [get_cells {divider.remainder* divider.quotient* divider.triple* counter.count_* counter.reference_count*}]
+set divide_capture [get_cells {divider.remainder* divider.quotient* divider.triple*}]
+set_multicycle_path -setup 2 -from $divide_launch -to $divide_capture
+set_multicycle_path -hold 1 -from $divide_launch -to $divide_capture
+
+# Search steps
+# The search registers and CODE are clocked only on the second cycle of each
+# search step. The table index that feeds them is held from the step before,
+# and the quotient from the division's last step, three edges before the
+# first search step ends, so the table look-up and its compare have two
+# cycles. Hold stays on the launching edge.
+set search_launch [get_cells {sequencer.probe* sequencer.search_index* divider.quotient*}]
+set search_capture [get_cells {sequencer.probe* sequencer.search_index* sequencer.CODE*}]
+set_multicycle_path -setup 2 -from $search_launch -to $search_capture
+set_multicycle_path -hold 1 -from $search_launch -to $search_capture
