@@ -37,6 +37,7 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_s en_i 50
 xbuf_en en_i 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
+ctrig_route trig 0 1f ; route from the front end's TRIG pin to the logic's edge buffer, 10 um of metal 2
 
 * logic in Verilator through d_cosim
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p

@@ -31,6 +31,7 @@ xbuf_clk clk_i 0 0 hub hub clk sky130_fd_sc_hd__clkbuf_4
 ren en_i 0 50
 xbuf_en en_i 0 0 hub hub en sky130_fd_sc_hd__buf_1
 xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
+ctrig_route trig 0 1f ; route from the front end's TRIG pin to the logic's edge buffer, 10 um of metal 2
 
 * synthesised logic and its output buffers
 xlogic clk en trig_o pre_l pd_ntc_l pd_ref_l code0 code1 code2 code3 code4 code5 code6 code7 valid vdd 0 lobtdc_logic

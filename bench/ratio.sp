@@ -46,6 +46,7 @@ xbuf_pd_ntc pd_ntc_i 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_4
 
 * trigger load: the logic's input buffer
 xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
+ctrig_route trig 0 1f ; route from the front end's TRIG pin to the logic's edge buffer, 10 um of metal 2
 
 .save v(sense) v(trig_o) v(pd_ref_i) v(pd_ntc_i)
 

@@ -208,9 +208,8 @@ set decks {}
 foreach deck {bench/ratio.sp bench/conv.sp} {
     lappend decks [parsed "bench deck" {read_report [file join $root $deck]}]
 }
-set frontEnd [parsed "front end" {read_report [file join $root spice lobtdc_frontend.spice]}]
 set kitSpice [parsed "kit netlist" {read_report [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]}]
-set benchLoad [parsed "bench load on TRIG" {trigger_bench_load $decks $frontEnd $kitSpice [read_report $typical]}]
+set benchLoad [parsed "bench load on TRIG" {trigger_bench_load $decks $kitSpice [read_report $typical]}]
 puts [format "flow: routed TRIG net %.2f fF (%.2f fF of wire), benches' load on TRIG %.2f fF" \
     [dict get $trigger total] [dict get $trigger wire] $benchLoad]
 if {$benchLoad < [dict get $trigger total]} {

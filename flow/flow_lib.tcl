@@ -537,10 +537,10 @@ proc cell_counts {text} {
 }
 
 # Load that the benches put on TRIG in fF: each deck's kit cells and
-# capacitors on trig, the smaller over the decks, and the front end's own wire
-# estimate on TRIG. Pin names come from the kit's SPICE netlist and input
-# capacitances from its Liberty.
-proc trigger_bench_load {decks frontEnd kitSpice libertyText} {
+# capacitors on trig, the smaller over the decks. The front end's own wiring
+# on TRIG comes from its extraction and is not counted here. Pin names come
+# from the kit's SPICE netlist and input capacitances from its Liberty.
+proc trigger_bench_load {decks kitSpice libertyText} {
     set cells {}
     foreach text $decks {
         foreach {match cell} [regexp -all -inline -line -nocase {(sky130_fd_sc_hd__\w+)\s*(?:;.*)?$} $text] {
@@ -560,6 +560,5 @@ proc trigger_bench_load {decks frontEnd kitSpice libertyText} {
     foreach text $decks {
         lappend loads [deck_node_load $text trig $cellPins $capacitances lobtdc_frontend]
     }
-    set wire [deck_node_load $frontEnd TRIG $cellPins $capacitances lobtdc_schmitt 0]
-    return [expr {[tcl::mathfunc::min {*}$loads] + $wire}]
+    return [tcl::mathfunc::min {*}$loads]
 }

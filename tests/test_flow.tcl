@@ -82,14 +82,13 @@ check_error liberty_output_pin {liberty_pin_capacitance $liberty sky130_fd_sc_hd
 set kit [case flow_kit_cells.txt]
 set light [case flow_deck_light.sp]
 set heavy [case flow_deck_heavy.sp]
-set frontEnd [case flow_frontend_wire.sp]
-check bench_load_light_first {[near [trigger_bench_load [list $light $heavy] $frontEnd $kit $liberty] 2.727 1e-9]}
-check bench_load_light_last {[near [trigger_bench_load [list $heavy $light] $frontEnd $kit $liberty] 2.727 1e-9]}
-check bench_load_heavy {[near [trigger_bench_load [list $heavy] $frontEnd $kit $liberty] 10.5 1e-9]}
-check_error bench_load_unknown_element {trigger_bench_load [list $light [case flow_deck_unknown.sp]] $frontEnd $kit $liberty} {*rleak*}
-set bareFrontEnd ".subckt lobtdc_frontend SENSE TRIG VDDA VSS\nxtrigger SENSE TRIG VDDA VSS lobtdc_schmitt\n.ends"
-check_error bench_load_no_wire {trigger_bench_load [list $light] $bareFrontEnd $kit $liberty} {no load on trig*}
-check_error bench_load_unknown_cell {trigger_bench_load [list $light] $frontEnd {} $liberty} {*no subcircuit*}
+check bench_load_light_first {[near [trigger_bench_load [list $light $heavy] $kit $liberty] 1.727 1e-9]}
+check bench_load_light_last {[near [trigger_bench_load [list $heavy $light] $kit $liberty] 1.727 1e-9]}
+check bench_load_heavy {[near [trigger_bench_load [list $heavy] $kit $liberty] 9.5 1e-9]}
+check_error bench_load_unknown_element {trigger_bench_load [list $light [case flow_deck_unknown.sp]] $kit $liberty} {*rleak*}
+set bareDeck "trigger load fixture with nothing on trig\nxfe vdda 0 sense ntc ref pre_b pd_ntc pd_ref trig lobtdc_frontend\n.end"
+check_error bench_load_nothing_on_trig {trigger_bench_load [list $light $bareDeck] $kit $liberty} {no load on trig*}
+check_error bench_load_unknown_cell {trigger_bench_load [list $light] {} $liberty} {*no subcircuit*}
 
 # Cells and flops of the routed netlist
 puts "flow: cells and flops"
