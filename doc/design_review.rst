@@ -131,22 +131,22 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - After VALID every flop was still clocked, 11.4 pJ a cycle at 32 MHz, about 0.37 mW for as long as the host leaves EN high.
      - serious
      - The logic stops its own clock once CODE is loaded.
-     - @E1
+     - ``test_reset`` (reset_clocks_stop_after_valid: the Icarus testbench counts clock edges at every flop after VALID rises and fails on any; reset_every_flop_clock_watched), ``logic`` bench, ``idle`` at 64 C at every corner.
    * - E2
      - The logic took 34.6 nJ of a 38.3 nJ reading. The divider, reference count, search and CODE registers (71 flops) cost 17.9 nJ for about 34 cycles of work, and the table's index walked with the precharge timer.
      - serious
      - A kit clock gate for each register group, enabled in its own steps, the table's index held at 0 outside the search.
-     - @E2
+     - ``flow`` bench: logic_energy_nj and its register groups from the gate-level run of the routed netlist, read by OpenSTA's instance power report (``test_flow``: group_power cases with their fixtures).
    * - E3
      - The agreement row compares the raw reference time, which t_d and Ron barely move. A t_d ten times too long moves it by 0.22 % and passes, while the model's ratio error at thermistor 64 C goes from 0.12 % to 1.05 %.
      - serious
      - The project's own row in signoff/lobtdc.toml holds the model's signed ratio error at thermistor 64 C against the transistors' within 0.05 percentage points at every corner.
-     - @E3
+     - ``model`` bench at every corner: the row model_ratio_agreement (signoff/lobtdc.toml) on the extracted front end, and the planted fault precharge_length_slip (the precharge switch lengthened to 3 um), which fails it.
    * - E4
      - The front end was never drawn as one cell, so its wiring between the cells was estimated, and nothing checked antennas. SENSE joins about 150,000 um2 of metal 4 in the array to 8.5 um2 of trigger gate.
      - serious
      - lobtdc_frontend is drawn by layout/core.tcl and simulated extracted in every bench, with an antenna check in CI and the assembly's LEF abstract.
-     - @E4
+     - signoff/lobtdc_core.toml: DRC, LVS, LEF and the ratio row at 36 points on the extracted assembly; every bench of signoff/lobtdc.toml on the extracted assembly; ``make antenna`` in ``make test`` (``test_antenna``: a clean log, a violation, a garbled count and a missing log).
    * - E5
      - About 13.0 of the 13.8 pF that extraction puts between the MIM plates is Magic's metal 4 over metal 3 rule applied through each unit's top plate (79 fF a unit, 165 units), and the records called it wiring.
      - minor
@@ -156,37 +156,37 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The strap resistance of the discharge path was not in the netlist. The pull-down's VSS strap (metal 2, one pin, about 4 Ohm) and the SENSE strap (about 5 Ohm) are common to both discharges and add R_s/R_ntc, 0.02 to 0.04 % at thermistor 64 C, to a worst 0.269 %.
      - serious (margin)
      - VSS strap doubled in metal 3 and pinned at both ends, SENSE widened, each branch's resistance and ratio share written by hand calculation.
-     - @E6
+     - Design notes (Layout: series resistance of the discharge path, each branch by hand calculation with its ratio share); ``ratio`` rows at every corner on the extracted assembly.
    * - E7
      - The trigger's filter capacitors had 20 um channels, whose RC of about 1 ns at ss_cold the transistor model leaves out.
      - minor
      - Fingers of 5 um channel length or less, same area.
-     - @E7
+     - ``test_sizes`` (filter_fingers_read), ``schmitt`` bench at every corner, ``ratio`` rows, DRC and LVS of the assembly.
    * - E8
      - The precharge cell had no substrate ring, so a collapsing VDDA with SENSE charged forward-biases its drain into the substrate next to the trigger.
      - minor
      - A VSS substrate ring around its n-well.
-     - @E8
+     - DRC and LVS of the assembly in signoff/lobtdc_core.toml.
    * - E9
      - Hard-coded coordinates in layout/core.tcl. A pull-down length of 0.3 um shorted PD_NTC to PD_REF.
      - minor
      - Pitches and offsets derived from the device parameters and one shared table.
-     - @E9
+     - ``test_pulldown_length``: a copy drawn at L = 0.3 um in the size table and the schematic alike passes DRC and LVS; ``test_sizes`` holds the schematics to the table.
    * - E10
      - The PD_REF driver's delay that the model adds to t_d was measured in the reference deck that the model is compared with.
      - minor
      - Measured in the pull-down deck.
-     - @E10
+     - ``pulldown`` bench at every corner (the PD_REF driver's delay), which the ``model`` bench reads.
    * - E11
      - The flow accepted unconstrained endpoints, fixed its core count at 4 and printed its figures before its annotation check could fail.
      - minor
      - The flow fails on unconstrained endpoints, takes the core count from the machine and prints its figures only after every check.
-     - @E11
+     - ``test_flow`` (setup_check cases with their fixtures), ``flow`` bench, which prints its figures only after every check.
    * - E12
      - Each 5 fF on TRIG adds about 3 ns at ss_cold (0.045 % of ratio at 64 C), and nothing bounded the routed TRIG load.
      - minor
      - A fixed input buffer at the macro's edge facing the trigger. The flow prints the routed TRIG capacitance beside the benches' load.
-     - @E12
+     - ``flow`` bench (trig_net_ff beside trig_bench_load_ff; it fails if the benches' load is the smaller), ``test_flow`` (trig_net and bench_load cases).
    * - E13
      - Readings beyond the table clamp to -127 or +127 with VALID high, so a partly shorted thermistor (805 Ohm) reads as a valid 93.5 C.
      - minor
@@ -196,7 +196,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - CI took 48 to 56 minutes against its 30. The ratio deck ran the reference discharge twice at a 1 ns step, over 5 minutes a run at thermistor -6 C, and a fault reran a 10-sample row.
      - minor
      - One transient a ratio run, its step chosen by comparison with the 1 ns deck, and faults aimed at the shortest bench that catches them.
-     - @E14
+     - ``ratio`` deck as one transient (design notes, Front end: the comparison with the two-run deck at three corners); .ci/run prints its time.
    * - E15
      - The idle deck simulates the synthesised netlist (1,105 cells), not the routed one with its clock tree and hold buffers, so its leakage reads low.
      - minor
@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - Nothing timed the logic where it is slowest. At the kit's ss_n40C_1v35 Liberty the routed logic missed 32 MHz by 14.8 ns on its CODE path, and a plain ring oscillator spans 5.7:1 over the corners.
      - serious
      - The flow times the logic at ss_n40C_1v35 and ff_n40C_1v95 at 64 MHz with the divider and search as two-cycle paths, and a locked row holds the ring oscillator between 25 and 64 MHz.
-     - @F2
+     - ``flow`` bench: setup and hold slack at ss_n40C_1v35 and ff_n40C_1v95 at 64 MHz with a 5 % derate (``test_flow``: multicycle_counts and its error cases). The ring oscillator's row waits for timer mode.
    * - F3
      - The switch's budgets conflicted: 20 mV of drop needs about 42 um of hvt PMOS, whose in-rush at ff is 9.3 mA against 5 mA, and a plain pfet_01v8 at minimum length leaks 14 nA/um at ff, 64 C.
      - minor

@@ -225,11 +225,11 @@ proc draw_lobtdc_pulldown {} {
     set gate_low [expr {$half + 1.3}]
     set gate_high [expr {$half + 1.95}]
     set gate_via [expr {($gate_low + $gate_high) / 2.0}]
-    set source_half 0.8
-    set drain_low 1.3
+    # The VSS strap takes a quarter of each half finger, at least 1.6 um in all
+    set source_half [expr {max(0.8, $half / 4.0)}]
+    set drain_low [expr {$source_half + 0.5}]
     set drain_high [expr {$half - 0.1}]
-    set drain_via [expr {($drain_low + $drain_high) / 2.0}]
-    set drain_low3 [expr {$source_half + 0.3}]
+    set drain_low3 [expr {$source_half + 0.45}]
 
     # Place both switches as one row of fingers in one guard ring
     # Finger order: dummy, (xntc xntc xref xref) x nf/2, dummy. The pair is
@@ -283,9 +283,11 @@ proc draw_lobtdc_pulldown {} {
         rect m1 [expr {$x - 0.145}] [expr {$cy - $pad_high}] [expr {$x + 0.145}] [expr {$cy - $pad_low}]
     }
 
-    # Tie every source to VSS
+    # Tie every source to VSS through a column of via1 cuts over the whole strap
+    set source_cut [expr {$source_half - 0.1}]
     for {set j 1} {$j < $fingers} {incr j 2} {
-        via1_pad [lindex $diff $j] $cy
+        set x [lindex $diff $j]
+        via1_box [expr {$x - 0.13}] [expr {$cy - $source_cut}] [expr {$x + 0.13}] [expr {$cy + $source_cut}]
     }
 
     # Tie each unit's drain and gate pair to its own switch
@@ -295,7 +297,9 @@ proc draw_lobtdc_pulldown {} {
         set j [expr {2 * $unit + 2}]
         set x [lindex $diff $j]
         set side [expr {$unit % 2 == 0 ? 1 : -1}]
-        via1_pad $x [expr {$cy + $side * $drain_via}]
+        set drain_a [expr {$cy + $side * ($drain_low + 0.1)}]
+        set drain_b [expr {$cy + $side * ($drain_high - 0.1)}]
+        via1_box [expr {$x - 0.13}] [expr {min($drain_a, $drain_b)}] [expr {$x + 0.13}] [expr {max($drain_a, $drain_b)}]
         set inner [expr {$cy + $side * $pad_low}]
         set outer [expr {$cy + $side * ($gate_via + 0.16)}]
         rect m1 [expr {$x - $bar}] [expr {min($inner, $outer)}] [expr {$x + $bar}] [expr {max($inner, $outer)}]

@@ -7,8 +7,8 @@
 
 # Device table: cell, instance, kit device and sizes
 set devices {
-    lobtdc_pulldown  xntc    nfet_01v8     {w 276 l 0.26 nf 46}
-    lobtdc_pulldown  xref    nfet_01v8     {w 276 l 0.26 nf 46}
+    lobtdc_pulldown  xntc    nfet_01v8     {w 276 l 0.26 nf 12}
+    lobtdc_pulldown  xref    nfet_01v8     {w 276 l 0.26 nf 12}
     lobtdc_precharge xswitch pfet_01v8_hvt {w 48 l 0.3 nf 8}
     lobtdc_schmitt   xcfilt1 nfet_01v8     {w 80 l 5 nf 4}
     lobtdc_schmitt   xcfilt2 nfet_01v8     {w 80 l 5 nf 4}

@@ -28,7 +28,7 @@ cd [file join $::root tests cases]
 set wide [size_differences lobtdc_pulldown [schematic_devices sizes_pulldown_wide.spice] $devices $resistors]
 check wide_found {[llength $wide] == 1 && [string match "*xntc w is 276 * 277.0 *" [lindex $wide 0]]} "($wide)"
 set unsplit [size_differences lobtdc_pulldown [schematic_devices sizes_pulldown_no_nf.spice] $devices $resistors]
-check missing_nf_found {[llength $unsplit] == 1 && [string match "*xref nf is 46 * 1*" [lindex $unsplit 0]]} "($unsplit)"
+check missing_nf_found {[llength $unsplit] == 1 && [string match "*xref nf is 12 * 1*" [lindex $unsplit 0]]} "($unsplit)"
 set extra [size_differences lobtdc_pulldown [schematic_devices sizes_pulldown_extra.spice] $devices $resistors]
 check extra_device_found {[llength $extra] == 1 && [string match "*xspare is in the schematic but not in the table*" [lindex $extra 0]]} "($extra)"
 set other [size_differences lobtdc_precharge [schematic_devices sizes_pulldown_wide.spice] $devices $resistors]

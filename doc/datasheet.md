@@ -132,7 +132,7 @@ The logic is synthesised onto sky130_fd_sc_hd and taken through the stock OpenRO
 
 ## Layout
 
-The front end is drawn in Magic from the kit's device generators as one cell, lobtdc_frontend. The trigger, the precharge switch and the pull-down pair sit at the south-west foot of the array's SENSE strap. The analog ports face the pads on the west edge and the switch controls face the logic on the south edge. The pull-down pair is one row of 94 fingers, interdigitated ABAB in pairs of fingers as a dummy, (NTC NTC REF REF) x 23 and a dummy, with every source shared by one finger of each switch. The assembly has zero DRC errors in KLayout's and Magic's decks, matches its schematic in LVS and has a LEF abstract that covers every shape (``signoff run signoff/lobtdc_core.toml``). Magic's antenna check finds no violation on it (``make antenna``). The logic's size is the routed die of the ``flow`` bench.
+The front end is drawn in Magic from the kit's device generators as one cell, lobtdc_frontend. The trigger, the precharge switch and the pull-down pair sit at the south-west foot of the array's SENSE strap. The analog ports face the pads on the west edge and the switch controls face the logic on the south edge. The pull-down pair is one row of 26 fingers of 23 um, interdigitated ABAB in pairs of fingers as a dummy, (NTC NTC REF REF) x 6 and a dummy, with every source shared by one finger of each switch. The assembly has zero DRC errors in KLayout's and Magic's decks, matches its schematic in LVS and has a LEF abstract that covers every shape (``signoff run signoff/lobtdc_core.toml``). Magic's antenna check finds no violation on it (``make antenna``). The logic's size is the routed die of the ``flow`` bench.
 
 | Port | Layer | Edge (from the lower left corner, um) |
 |---|---|---|

@@ -92,7 +92,9 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Hard-coded pull-down coordinates.** The pull-down's pitches, strap spans and ring contacts were typed in for L = 0.26 um, and a length of 0.3 um shorted PD_NTC to PD_REF in LVS. Every size now comes from layout/sizes.tcl, which tests/test_sizes.tcl holds to the schematics, and every offset from the device parameters and the generated instance's edge. tests/test_pulldown_length.tcl draws the pair at 0.3 um in a copy and requires DRC and LVS to pass.
 
-**Pull-down pair not common centroid.** The pair is interdigitated ABAB in pairs of fingers, a dummy, (NTC NTC REF REF) x 23 and a dummy, and is not common centroid: the thermistor switch's centroid sits one pair of fingers (1.1 um) west of the reference switch's. A gradient along the row therefore still reaches the two switches unequally.
+**Extracted pull-down slow to simulate.** With the pull-down pair drawn as 94 fingers of 6 um, the extracted front end held 141 transistors, one for each finger, against about 25 in the schematic, and a ratio run at tt with the thermistor at 64 C took 54 s against about 10 s on the schematic, at the same 77,300 time points of the 1 ns step. With the pair's fingers replaced by the schematic's two devices in the same netlist it took 23 s, so the fingers cost more than half of every front-end bench and of CI. The pair is now 26 fingers of 23 um, each diffusion joined to its strap by a column of via1 cuts, with the VSS strap a quarter of each half finger; the same run takes 27 s (ngspice on one core, extracted assembly). At ss_cold, 1.4 V, thermistor 64 C, the ratio error read 0.2626 % with 94 fingers and 0.2635 % with 26 (``ratio`` at that point, extracted assembly, single via1 contacts then).
+
+**Pull-down pair not common centroid.** The pair is interdigitated ABAB in pairs of fingers, a dummy, (NTC NTC REF REF) x 6 and a dummy, and is not common centroid: the thermistor switch's centroid sits one pair of fingers (1.1 um) west of the reference switch's. A gradient along the row therefore still reaches the two switches unequally.
 
 **Pull-down deck without its cell.** With the assembly alone listed in signoff/lobtdc.toml, the pull-down deck stopped at "unknown subckt ... lobtdc_pulldown", because signoff supplied lobtdc_frontend alone. The model bench's charge deck names lobtdc_cap alone in the same way. The pull-down pair and the array are now listed beside the assembly, each extracted from its own GDS, and the assembly is still extracted whole. The crossings configuration lists the pull-down pair likewise.
 
@@ -178,15 +180,15 @@ Extraction is capacitance only, so the metal between the capacitor and the pins 
 | SENSE row straps | 15 rows of metal 4, 3 um wide and 351 um long, fed along their length | 0.12 Ohm |
 | SENSE strap | metal 4 and metal 5, 15 um wide each and 503 um long, tapped 43 um from its south end | 0.18 Ohm |
 | SENSE bus | metal 5 (107 um) and metal 4 (100 um), 8 um wide, to the SENSE port | 0.23 Ohm |
-| VSS sources | 46 single via1 contacts | 0.10 Ohm |
-| VSS strap | metal 2 and metal 3, 1.6 um wide each and 53.4 um long, pinned at both ends | 0.10 Ohm |
-| VSS return | metal 3 risers of 6 um at both ends of the pair, and the 10 um VSS bus to the array's frame, in parallel | 0.44 Ohm |
+| VSS sources | 12 source columns that carry one switch's current, each a via1 column of about 17 cuts and 8.6 um of 0.23 um metal 1 each side of the strap, fed along its length | 0.07 Ohm |
+| VSS strap | metal 2 and metal 3, 5.75 um wide each and 16 um long, pinned at both ends | 0.01 Ohm |
+| VSS return | metal 3 risers of 6 um at both ends of the pair, and the 10 um VSS bus to the array's frame, in parallel | 0.47 Ohm |
 | array frame | metal 3 fill between the bottom plates | about 0.1 Ohm |
-| common to both discharges | | 1.26 Ohm |
+| common to both discharges | | 1.18 Ohm |
 | pin strap (NTC or REF) | metal 4, 5 um wide and 15 um long, to the port | 0.14 Ohm |
-| pin landing | via3 array of 60 cuts | 0.06 Ohm |
-| drain strap | metal 2 of 1.6 um and metal 3 of 1.8 um, 53.4 um long, fed from one end | 0.35 Ohm |
-| drain contacts | 23 single via1 contacts | 0.20 Ohm |
-| each branch | | 0.75 Ohm |
+| pin landing | via3 array of about 380 cuts, 8 um by the drain strap's 7.7 um | 0.01 Ohm |
+| drain strap | metal 2 and metal 3, 8 um wide each and 16 um long, fed from one end | 0.02 Ohm |
+| drain columns | 6 drain columns, each a via1 column of about 24 cuts, and 14.9 um of 0.23 um metal 1 below the strap, fed along its length | 0.22 Ohm |
+| each branch | | 0.39 Ohm |
 
-Each discharge then runs through about 2.0 Ohm of metal besides its switch, and the ratio reads high by 2.0 Ohm x (1/R_ntc - 1/R_ref). That is +0.008 % at a thermistor of 64 C (19.2 kOhm), -0.0004 % at 20 C and -0.0016 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and pinned at both ends and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). The ratio row's figures on the extracted front end leave this term out. Its worst point in the run of signoff/lobtdc_core.toml on the extracted assembly is 0.288 % (ss_rc_low_cold, 1.4 V, thermistor 64 C, error positive), so the term would bring it to about 0.296 %, under the 0.3 % limit by only 0.004 %.
+Each discharge then runs through about 1.6 Ohm of metal besides its switch, and the ratio reads high by 1.6 Ohm x (1/R_ntc - 1/R_ref). That is +0.007 % at a thermistor of 64 C (19.2 kOhm), -0.0003 % at 20 C and -0.0013 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and pinned at both ends and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). With the pull-down drawn in 46 fingers of 6 um, the sum was 2.0 Ohm: its straps were then 53 um long and 1.6 um wide, with one via1 a diffusion column, and its columns were short. The ratio row's figures on the extracted front end leave this term out. @CORE_WORST
