@@ -191,4 +191,4 @@ Extraction is capacitance only, so the metal between the capacitor and the pins 
 | drain columns | 6 drain columns, each a via1 column of about 24 cuts, and 14.9 um of 0.23 um metal 1 below the strap, fed along its length | 0.22 Ohm |
 | each branch | | 0.39 Ohm |
 
-Each discharge then runs through about 1.6 Ohm of metal besides its switch, and the ratio reads high by 1.6 Ohm x (1/R_ntc - 1/R_ref). That is +0.007 % at a thermistor of 64 C (19.2 kOhm), -0.0003 % at 20 C and -0.0013 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and pinned at both ends and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). With the pull-down drawn in 46 fingers of 6 um, the sum was 2.0 Ohm: its straps were then 53 um long and 1.6 um wide, with one via1 a diffusion column, and its columns were short. The ratio row's figures on the extracted front end leave this term out. @CORE_WORST
+Each discharge then runs through about 1.6 Ohm of metal besides its switch, and the ratio reads high by 1.6 Ohm x (1/R_ntc - 1/R_ref). That is +0.007 % at a thermistor of 64 C (19.2 kOhm), -0.0003 % at 20 C and -0.0013 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and pinned at both ends and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). With the pull-down drawn in 46 fingers of 6 um, the sum was 2.0 Ohm: its straps were then 53 um long and 1.6 um wide, with one via1 a diffusion column, and its columns were short. The ratio row's figures on the extracted front end leave this term out. Its worst point, at ss_rc_low_cold, 1.4 V and a thermistor of 64 C (error positive), read 0.2987 % in a ``signoff sim`` of that corner of signoff/lobtdc_core.toml on the extracted assembly, so the term would bring it to about 0.306 %, over the 0.3 % limit. This is listed in signoff/pending. The same point read 0.288 % in a run of the assembly whose decks had no load on TRIG past the logic's buffer input; the decks now also carry the 1 fF route from the front end's TRIG pin to that buffer, and the front end's own wiring puts 7.3 fF on TRIG (extracted assembly), so the trigger's output load is the first place to win this margin back.
