@@ -21,7 +21,7 @@ foreach {data corner vdd} [ratio_data $run $work $corners] {
 plot $work ratio_error "
 set terminal pngcairo noenhanced size 720,420 font ',10'
 set output '[file join $output ratio_error.png]'
-set title \"Ratio error on the extracted cells against thermistor temperature\\n$label\"
+set title \"Ratio error on the extracted front end against thermistor temperature\\n$label\"
 set xlabel 'Thermistor temperature (C)'
 set ylabel 'Ratio error (%)'
 set key outside right

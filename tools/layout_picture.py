@@ -16,7 +16,7 @@ CAPTION_LAYER = (255, 0)
 # are still told apart and the file stays under 30 kB.
 PICTURES = [
     ("layout_frontend.png", "lobtdc_frontend, whole cell: MIM array and front-end cells", None, 480),
-    ("layout_frontend_cells.png", "lobtdc_frontend, south-west corner: trigger, switches", (0.0, 0.0, 125.0, 80.0), 800),
+    ("layout_frontend_cells.png", "lobtdc_frontend, south-west corner: trigger, switches", (0.0, 0.0, 125.0, 110.0), 800),
 ]
 
 

@@ -20,42 +20,44 @@ lobtdc is a thermistor-to-digital converter IP for SKY130. An external 100 kOhm 
 
 ## Results
 
-Figures come from `bash .ci/run` in a clean clone, which ran `signoff run signoff/lobtdc.toml` and `signoff run signoff/lobtdc_core.toml` at the corners tt (1.8 V, 25 C), ss_cold (1.4 V, -6 C, resistors and capacitors high) and ff_hot (1.95 V, 64 C, low). The four front-end cells are simulated as extracted from their layout (capacitance only), joined by lobtdc_frontend with estimated wire loads between the cells. The kit buffers of the benches and the synthesised logic of the idle deck are the kit's SPICE netlists, and the logic of the conversion deck is the RTL in Verilator. The logic's rows (the idle current and the routed logic) and the logic's energy come from the ``idle`` and ``flow`` benches run alone with `signoff sim` on the logic with its clock gates, at each corner for ``idle``.
+Figures come from `bash .ci/run` in a clean clone of commit d9baae8 on 2026-12-25, which ran `signoff run signoff/lobtdc.toml` and `signoff run signoff/lobtdc_core.toml` at the corners tt (1.8 V, 25 C), ss_cold (1.4 V, -6 C, resistors and capacitors high) and ff_hot (1.95 V, 64 C, low), and the drawn-core corner ss_rc_low_cold (ss, 1.4 V, -6 C, passives low). The front end is drawn as one cell, lobtdc_frontend, and every bench simulates it as extracted from that layout (capacitance only). The kit buffers of the benches and the synthesised logic of the idle deck are the kit's SPICE netlists, and the logic of the conversion deck is the RTL in Verilator.
 
 | Row | Limit | Result | Worst case | Source |
 |---|---|---|---|---|
-| Code error, thermistor at 20 C, typical | at most 1 LSB | 0 LSB (code -20) | tt | conv, extracted cells |
-| Code error, thermistor at 20 C, every corner | at most 2 LSB | 0 LSB | all three corners | conv, extracted cells |
-| Enable to first valid code | at most 150 us | 92.8 us | tt (92.3 us at ss_cold, 87.6 us at ff_hot) | conv, extracted cells |
-| Front-end energy per conversion at 1.8 V | at most 4 nJ | 3.66 nJ | tt | conv, extracted cells |
-| Ratio of discharge times, 27 points of corner, supply and thermistor | at most 0.3 % | 0.244 % | ss_cold, 1.4 V, thermistor 64 C | ratio, extracted cells (lobtdc.toml) |
-| Ratio of discharge times, drawn core, 36 points | at most 0.3 % | 0.269 % | ss_rc_low_cold (ss, low passives, -6 C), 1.4 V, thermistor 64 C | ratio, extracted cells (lobtdc_core.toml) |
-| Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.101 % | tt | ratio, extracted cells |
-| Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.052 % | ss_cold (0.033 % at tt, 0.030 % at ff_hot) | jitter, extracted trigger |
-| Model against transistors, raw reference discharge time | at most 0.5 % | 0.008 % | ff_hot (0.006 % at tt, 0.0004 % at ss_cold) | model, extracted cells |
-| Transfer error -6 to 64 C from the raw CODE, quantisation included | at most 1 C (stretch 0.5 C) | 0.30 C | all three corners (0.275 C with a fitted offset, for information) | model with the RTL in Icarus |
-| Current with EN low at 64 C (stretch) | at most 20 nA | 20.3 nA at tt, not met | ff_hot 44.7 nA (ss_cold 9.7 nA) | idle, extracted cells and the logic's kit cells |
+| Code error, thermistor at 20 C, typical | at most 1 LSB | 0 LSB (code -20) | tt | conv, extracted front end |
+| Code error, thermistor at 20 C, every corner | at most 2 LSB | 0 LSB | all three corners | conv, extracted front end |
+| Enable to first valid code | at most 150 us | 93.0 us | tt (92.5 us at ss_cold, 87.8 us at ff_hot) | conv, extracted front end |
+| Front-end energy per conversion at 1.8 V | at most 4 nJ | 3.69 nJ | tt | conv, extracted front end |
+| Ratio of discharge times, 27 points of corner, supply and thermistor | at most 0.3 % | 0.265 % | ss_cold, 1.4 V, thermistor 64 C | ratio, extracted front end (lobtdc.toml) |
+| Ratio of discharge times, drawn core, 36 points | at most 0.3 % | 0.299 % | ss_rc_low_cold, 1.4 V, thermistor 64 C | ratio, extracted front end (lobtdc_core.toml) |
+| Ratio over mismatch, 10 samples, thermistor at 64 C | at most 0.3 % | 0.110 % | tt | ratio, extracted front end |
+| Rms jitter of the crossing (estimate from .noise) | at most 0.1 % | 0.047 % | ss_cold (0.032 % at tt, 0.029 % at ff_hot) | jitter, extracted front end |
+| Model against transistors, raw reference discharge time | at most 0.5 % | 0.011 % | ss_cold (0.011 % at tt, 0.010 % at ff_hot) | model, extracted front end |
+| Model against transistors, signed ratio error at thermistor 64 C (the project's own row) | at most 0.05 points | 0.029 points | ff_hot (0.017 at tt, 0.002 at ss_cold) | model, extracted front end |
+| Transfer error -6 to 64 C from the raw CODE, quantisation included | at most 1 C (stretch 0.5 C) | 0.35 C | ss_cold (0.30 C at tt and ff_hot; 0.30 C with a fitted offset, for information) | model with the RTL in Icarus |
+| Current with EN low at 64 C (stretch) | at most 20 nA | 54.8 nA, not met | ff_hot (19.8 nA at tt, met; 10.9 nA at ss_cold) | idle, extracted front end and the logic's kit cells |
 | Logic bench around the model: failures | 0 | 0 of 31 cases | | logic, RTL and model in Icarus |
 | Unknown outputs after reset in Icarus | 0 | 0 | | logic, RTL |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | flow, ORFS sky130hd |
-| Routed logic: worst setup slack, slow and fast corners, 5 % derate, 64 MHz | at least 0 ns | 0.938 ns | slow corner, on a two-cycle search path into CODE (1.95 ns on the counter's full-rate paths) | flow, ORFS sky130hd |
-| Routed logic: worst hold slack, slow and fast corners, 5 % derate, 64 MHz | at least 0 ns | 0.105 ns | fast corner (0.919 ns at the slow corner) | flow, ORFS sky130hd |
-| DRC errors, KLayout and Magic decks, four cells | 0 | 0 | | lobtdc_core.toml, layout |
-| LVS, four cells | match | match | | lobtdc_core.toml, layout |
+| Routed logic: worst setup slack at ss_n40C_1v35 and ff_n40C_1v95, 5 % derate, 64 MHz | at least 0 ns | 1.61 ns | slow corner, from the counter into the divider's clock gate, a full-rate path | flow, ORFS sky130hd |
+| Routed logic: worst hold slack at both corners, 5 % derate, 64 MHz | at least 0 ns | 0.092 ns | fast corner, CODE[3] to its output (1.02 ns at the slow corner) | flow, ORFS sky130hd |
+| DRC errors of lobtdc_frontend, KLayout and Magic decks | 0 | 0 | | lobtdc_core.toml, layout |
+| LVS of lobtdc_frontend, and its LEF abstract | match | match, LEF true | | lobtdc_core.toml, layout |
+| Antenna violations of lobtdc_frontend (Magic's antennacheck) | 0 | 0 | | make antenna in make test, layout |
 
-The energy of one reading at 20 C and 1.8 V splits into 3.66 nJ drawn by the front end from VDDA (``conv`` at tt, extracted cells) and 5.77 nJ drawn by the logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, 99.98 % of the pins annotated). Each register group has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen. Of the logic's share, the clock gates and the clock tree take 3.67 nJ, the counter 1.38 nJ, the synchronisers 0.49 nJ, the sequencer 0.11 nJ, the search and the table 0.08 nJ, the divider 0.06 nJ and the CODE registers 0.002 nJ (the same run, split by OpenSTA's instance power report).
+The energy of one reading at 20 C and 1.8 V splits into 3.69 nJ drawn by the front end from VDDA (``conv`` at tt, extracted front end) and 5.72 nJ drawn by the logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, 99.97 % of the pins annotated). Each register group has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen. Of the logic's share, the clock gates and the clock tree take 3.62 nJ, the counter 1.37 nJ, the synchronisers 0.49 nJ, the sequencer 0.11 nJ, the search and the table 0.08 nJ, the divider 0.06 nJ and the CODE registers 0.001 nJ (the same run, split by OpenSTA's instance power report).
 
-The routed logic is timed with a 64 MHz clock on CLK, the highest rate that the logic must meet, (0.2 ns setup and 0.05 ns hold uncertainty), a derate of 0.95 early and 1.05 late on cells and nets, every input driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. Outputs have 4.0 ns of external delay for setup and -0.5 ns for hold, counted from the mean clock arrival at the registers, which stands for a host that captures CODE and VALID on CLK with 2 ns setup, 0.5 ns hold and up to 2 ns of wire. EN and TRIG are asynchronous and enter two-flop synchronisers (EN also the clock gate's latch), so they have a 5 ns bound on their wire and buffer delay and no hold check. The flow (flow/config.mk, flow/constraint.sdc) uses the kit's ss_n40C_1v35 and ff_n40C_1v95 Liberty as its slow and fast corners. The counting path (synchronisers, counter and stop) is timed at the full rate. The divider and the search take two cycles a step, so their paths are multicycle paths of two cycles in the SDC, and the RTL holds their inputs for both cycles. TRIG enters through one fixed sky130_fd_sc_hd__buf_2 at the macro's left edge, which faces the trigger. The flow prints the routed TRIG net's capacitance (2.32 fF) beside the load that the benches put on TRIG (2.73 fF, a buf_2 input and the 1 fF wire estimate of lobtdc_frontend) and fails if the benches' load is the smaller. The OpenROAD flow took 630 s on the one core that ``signoff sim`` gives the bench.
+The routed logic is timed at the kit's ss_n40C_1v35 and ff_n40C_1v95 Liberty corners, which cover the IP's 1.4 V and -6 C, with a 64 MHz clock on CLK (0.2 ns setup and 0.05 ns hold uncertainty), a derate of 0.95 early and 1.05 late on cells and nets, every input driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. Outputs have 4.0 ns of external delay for setup and -0.5 ns for hold, counted from the mean clock arrival at the registers. EN and TRIG are asynchronous and enter two-flop synchronisers, so they have a 5 ns bound on their wire and buffer delay and no hold check. The counting path (synchronisers, counter and stop) is timed at the full rate. The divider and the search take two cycles a step, so their paths are two-cycle paths in the SDC, and the RTL holds their inputs for both cycles. The flow fails on any unconstrained endpoint. TRIG enters through one fixed sky130_fd_sc_hd__buf_2 at the macro's west edge. The flow prints the routed TRIG net's capacitance (2.13 fF) beside the load that the benches put on TRIG (2.73 fF, a buf_2 input and a 1 fF route from the front end's pin) and fails if the benches' load is the smaller.
 
-signoff's own table labels the rows of lobtdc.toml "met on the schematic", although each run folder's cells.spice holds the extracted netlists of the four cells. That label is listed in signoff/pending as a tool row.
+The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V, thermistor at 64 C), because the trigger's delay adds to both discharge times and does not cancel. At the drawn-core corner ss_rc_low_cold the ratio row reads 0.299 % against 0.3 %. The extraction is capacitance only, and the metal resistance of the discharge path, about 1.6 Ohm by hand calculation, would add about 0.007 % there (doc/design_notes.md, Series resistance of the discharge path), so that point is listed in signoff/pending as an open margin. CLK enters the logic through one small AND gate on EN, so a running CLK with EN low toggles nothing behind that gate, and the current with EN low is leakage: 1.2 nA in the front end and 18.6 nA in the logic at tt, and 6.5 nA and 48.3 nA at ff_hot. Meeting 20 nA at ff_hot needs the logic's supply to be switched off while EN is low.
 
-The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V). There the trigger takes about 11.7 ns to switch, which adds to both discharge times and does not cancel. CLK enters the logic through one small AND gate on EN, so a running CLK with EN low toggles nothing behind that gate. The idle current is then leakage: 1.2 nA in the front end and 19.1 nA in the logic at tt, and 6.5 nA and 38.2 nA at ff_hot, against 303 nA at tt before. Meeting 20 nA at tt and ff_hot needs the logic's supply to be switched off while EN is low.
+signoff's own table labels the rows of lobtdc.toml "met on the schematic", although each run folder's cells.spice holds the extracted netlist of the drawn front end. That label is listed in signoff/pending as a tool row.
 
-Both runs ended with a last line of SIGNOFF PASS, the only result that is signed off. The stretch row idle_current is missed and gates nothing, and signoff/pending lists it with the other open items (the trigger's trip level at the fs crossing and signoff's netlist label). The four planted faults were caught: an NTC pin wire load entered in picofarads fails the ratio row over mismatch (-3.5 % at tt, thermistor 64 C), a precharge switch drawn in regular Vt at minimum length fails the model's agreement at ff_hot (0.61 %, leakage that the model has no term for), a divider that drops the centring fails the logic bench (one case, 18 thermistor counts against 256), and a pull-down strap loop that stops one pair short fails LVS. The whole CI run took 49 minutes on 8 cores.
+signoff/lobtdc_core.toml ended with SIGNOFF PASS. signoff/lobtdc.toml ended with SIGNOFF OPEN, because the locked timer-mode rows have no bench yet and are listed in signoff/pending; every host-mode row was met, and the stretch row idle_current is missed at ff_hot and gates nothing. Only SIGNOFF PASS is signed off. The four planted faults were caught: a precharge switch lengthened to 3 um fails the model's ratio row (76.9 points at ss_cold), a precharge switch drawn in regular Vt at minimum length fails the model's agreement at ff_hot (0.61 %, leakage that the model has no term for), a divider that drops the centring fails the logic bench (one case), and a pull-down strap loop that stops one pair short fails LVS. The tests passed (509 cases). The whole CI run took 37 minutes 18 seconds on 8 cores. Its flow bench, the longest single run, started after every other bench, and the planted faults, which rerun the model bench at every corner, took 9.3 minutes one after another.
 
-`make crossings` runs the block benches and the ratio bench outside CI at 15 crossings of process, supply, temperature and passives, and writes doc/crossings.md. On the extracted cells the ratio row holds at all 30 points (worst 0.268 % with ss transistors, low passives, 1.4 V and -6 C), and 30 mismatch samples at tt give at most 0.101 % (thermistor 64 C) and 0.020 % (-6 C). The trigger misses its block budgets for delay, crowbar current and trip shift at most crossings, as at the locked corners, and its VL/VDD reaches 0.470 at fs, above the budget of 0.45.
+`make crossings` runs the block benches and the ratio bench outside CI at 15 crossings of process, supply, temperature and passives, and writes doc/crossings.md. Its record was made on the four cells extracted one by one, before the front end was drawn as one cell, and has not been rerun since.
 
-The datasheet (doc/datasheet.md) gives the ports, the operation, the electrical characteristics over the corners, the transfer curve, the layout and the integration rules.
+The datasheet (doc/datasheet.md) gives the ports, the operation, the electrical characteristics over the corners, the transfer curve, the layout and its views, and the integration rules.
 
 ## Quick start
 
@@ -64,6 +66,8 @@ On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, the OpenROAD
 ```
 make demo
 ```
+
+It builds the Verilator logic and draws the front end, then runs the ``conv`` bench at tt on the extracted front end. In a fresh clone it took 6.5 minutes, nearly all of it the one transient on one core.
 
 Run the tests:
 

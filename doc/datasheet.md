@@ -28,7 +28,7 @@ The IP is one analog front end of four cells, drawn by a script from the kit's d
 | lobtdc_precharge | PMOS switch from VDDA to SENSE (pfet_01v8_hvt, W 48 um, L 0.3 um) |
 | lobtdc_pulldown | two matched NMOS switches (nfet_01v8, W 276 um, L 0.26 um each) in one interdigitated row, which ground the far end of the thermistor (NTC) or of the reference resistor (REF) |
 | lobtdc_schmitt | six-transistor inverting Schmitt trigger on an RC-filtered supply, SENSE in, TRIG out |
-| lobtdc_logic | clock gate, synchronisers, sequencer, 16-bit counter, serial divider and threshold table |
+| lobtdc_logic | clock input gate on EN, a kit clock gate for each register group, synchronisers, sequencer, 16-bit counter (also the precharge timer), radix-4 divider and threshold table |
 
 ## Ports
 
@@ -58,8 +58,8 @@ While EN is low, the reference pull-down holds SENSE and both pins at 0 V, CODE 
 | reference discharge | PD_REF on, count until the synchronised TRIG rises | N_ref | 32 us |
 | precharge | as above | 128 cycles | 4.1 us |
 | thermistor discharge | PD_NTC on, count | N_ntc | 41 us |
-| divide | Q = (2 N_ntc + 1) 2^14 / (2 N_ref + 1) | 23 cycles | 0.7 us |
-| look up | binary search of 254 thresholds, CODE takes its value on the last step | 8 cycles | 0.25 us |
+| divide | Q = (2 N_ntc + 1) 2^14 / (2 N_ref + 1), two quotient bits a step, two cycles a step | 23 cycles | 0.7 us |
+| look up | binary search of 254 thresholds, two cycles a step, CODE takes its value on the last step | 16 cycles | 0.5 us |
 | publish | VALID rises | 1 cycle | 0.03 us |
 | done | front end back to the EN-low state, CODE held, VALID high | until EN falls | |
 
@@ -76,37 +76,38 @@ A reading fails, and gives CODE 0x80 with VALID high, when the thermistor count 
 
 ## Electrical characteristics
 
-The figures below come from the CI run named after the tables. Typical is the tt corner (1.8 V, 25 C). Minimum and maximum are taken over the three sign-off corners tt, ss_cold (ss, 1.4 V, -6 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 64 C, low). Where a figure holds at one corner only, the other columns are empty. The front-end cells are simulated as extracted from their layout (capacitance only).
+The figures below come from the CI run named after the tables. Typical is the tt corner (1.8 V, 25 C). Minimum and maximum are taken over the three sign-off corners tt, ss_cold (ss, 1.4 V, -6 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 64 C, low). Where a figure holds at one corner only, the other columns are empty. The front end is simulated as extracted from its drawn layout, lobtdc_frontend (capacitance only).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply VDDA = VDD | | 1.4 | 1.8 | 1.95 | V | operating range |
-| Code error | thermistor at 20 C | 0 | 0 | 0 | LSB | ``conv``, extracted cells, logic in Verilator |
-| Enable to first valid code | thermistor at 20 C | 87.6 | 92.8 | 92.8 | us | ``conv``, extracted cells |
-| Front-end energy per reading | 1.8 V, thermistor at 20 C | | 3.66 | | nJ | ``conv``, extracted cells |
-| Logic energy per reading | 1.8 V, thermistor at 20 C | | 34.6 | | nJ | ``flow``, routed netlist, typical Liberty |
-| Ratio error, worst over supply and thermistor | 1.4 to 1.95 V, thermistor -6, 20, 64 C | 0.141 | 0.178 | 0.244 | % | ``ratio``, extracted cells |
-| Rms jitter of the crossing | thermistor at 64 C (estimate) | 0.030 | 0.033 | 0.052 | % of the discharge | ``jitter``, extracted trigger |
-| Current with EN low | 64 C, CLK running | 182 | 303 | 325 | nA | ``idle``, extracted cells and the logic's kit cells |
-| Transfer error | -6 to 64 C, raw CODE | 0.30 | 0.30 | 0.30 | C | ``model`` with the RTL |
-| Transfer error, offset fitted (information) | -6 to 64 C | 0.275 | 0.275 | 0.275 | C | ``model`` with the RTL |
+| Code error | thermistor at 20 C | 0 | 0 | 0 | LSB | ``conv``, extracted front end, logic in Verilator |
+| Enable to first valid code | thermistor at 20 C | 87.8 | 93.0 | 93.0 | us | ``conv``, extracted front end |
+| Front-end energy per reading | 1.8 V, thermistor at 20 C | | 3.69 | | nJ | ``conv``, extracted front end |
+| Logic energy per reading | 1.8 V, thermistor at 20 C | | 5.72 | | nJ | ``flow``, routed netlist, typical Liberty |
+| Ratio error, worst over supply and thermistor | 1.4 to 1.95 V, thermistor -6, 20, 64 C | 0.161 | 0.193 | 0.265 | % | ``ratio``, extracted front end |
+| Rms jitter of the crossing | thermistor at 64 C (estimate) | 0.029 | 0.032 | 0.047 | % of the discharge | ``jitter``, extracted front end |
+| Current with EN low | 64 C, CLK running | 10.9 | 19.8 | 54.8 | nA | ``idle``, extracted front end and the logic's kit cells |
+| Transfer error | -6 to 64 C, raw CODE | 0.30 | 0.30 | 0.35 | C | ``model`` with the RTL |
+| Transfer error, offset fitted (information) | -6 to 64 C | 0.275 | 0.275 | 0.30 | C | ``model`` with the RTL |
 
-The ``model`` bench measures four parameters of the front end on the extracted cells at each corner and runs the real-number model with them. The reference discharge time of the model agrees with that of the transistors within the figure in the last row.
+The ``model`` bench measures four parameters of the front end on the extracted front end at each corner and runs the real-number model with them. The last two rows compare the model with the transistors, on the reference discharge time and on the signed ratio error with the thermistor at 64 C, where t_d and Ron act.
 
 | Model parameter | tt | ss_cold | ff_hot | Unit | Measured by |
 |---|---|---|---|---|---|
-| k = VL / VDDA | 0.3801 | 0.4218 | 0.3662 | | trigger deck at the reference slope |
-| t_d, trigger and driver delay | 7.72 | 17.01 | 6.78 | ns | trigger deck, and the PD_REF driver alone |
-| Ron, reference pull-down | 4.19 | 5.29 | 4.31 | Ohm | pull-down deck |
-| C, loaded SENSE node | 324.2 | 360.8 | 289.5 | pF | charge ramp on SENSE with 5 pF pins, every switch off |
+| k = VL / VDDA | 0.3801 | 0.4218 | 0.3661 | | trigger deck at the reference slope |
+| t_d, trigger and driver delay | 8.06 | 18.19 | 6.93 | ns | trigger deck, and the PD_REF driver in the pull-down deck |
+| Ron, reference pull-down | 4.15 | 5.18 | 4.30 | Ohm | pull-down deck |
+| C, loaded SENSE node | 324.3 | 360.9 | 289.6 | pF | charge ramp on SENSE with 5 pF pins, every switch off |
 | C of the 165 MIM units alone | 300.0 | 336.6 | 265.3 | pF | extracted netlist |
-| Reference discharge, model against transistors | -0.0062 | -0.0004 | -0.0079 | % | ``model`` |
+| Reference discharge, model against transistors | -0.0110 | -0.0108 | -0.0103 | % | ``model`` |
+| Ratio error at thermistor 64 C, model less transistors | -0.017 | -0.002 | -0.029 | percentage points | ``model`` |
 
-All figures in both tables come from one run of `bash .ci/run` in a clean clone on 2026-12-24, commit a22cf14 (`signoff run signoff/lobtdc.toml`). The ratio figure is the worst of nine points at each corner (supply 1.4, 1.8 and 1.95 V, thermistor at -6, 20 and 64 C), and 10 mismatch samples at tt with the thermistor at 64 C give at most 0.101 %. The jitter figure is an estimate from a noise analysis at the untripped point just above VL, divided by the slope of the 64 C discharge.
+All figures in both tables come from one run of `bash .ci/run` in a clean clone of commit d9baae8 on 2026-12-25 (`signoff run signoff/lobtdc.toml`). The ratio figure is the worst of nine points at each corner (supply 1.4, 1.8 and 1.95 V, thermistor at -6, 20 and 64 C), and 10 mismatch samples at tt with the thermistor at 64 C give at most 0.110 %. The jitter figure is an estimate from a noise analysis at the untripped point just above VL, divided by the slope of the 64 C discharge.
 
 ### Energy
 
-A reading at 20 C and 1.8 V draws 3.66 nJ from VDDA in the front end and 34.6 nJ from VDD in the logic. Of the front end's share, the two precharges of the capacitor take about 1.7 nJ and the trigger's crowbar current most of the rest (0.71 nJ in one reference discharge, ``schmitt`` deck at tt). The clock tree takes 43 % of the logic's share and the flops another 43 %, nearly all of it their clock pins, because 118 flops are clocked every cycle for the whole reading of about 3,000 cycles. Gating the divider, table and code registers outside their own steps would save much of it. The logic's clock stops while EN is low.
+A reading at 20 C and 1.8 V draws 3.69 nJ from VDDA in the front end and 5.72 nJ from VDD in the logic. Of the front end's share, the two precharges of the capacitor take about 1.7 nJ and the trigger's crowbar current most of the rest (0.76 nJ in one reference discharge, ``schmitt`` deck at tt on the extracted front end, run with `signoff sim`). Each register group of the logic has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen, so a host that leaves EN high after VALID costs no clock power. Of the logic's share, the clock gates and the clock tree take 3.62 nJ and the counter 1.37 nJ, and the rest is below 0.5 nJ a group (``flow``, OpenSTA's instance power report). The logic's clock stops at its input gate while EN is low.
 
 ### Transfer curve
 
@@ -120,15 +121,16 @@ The ratio of the two discharge times against the ratio of the resistors, on the 
 
 ## Logic
 
-The logic is synthesised onto sky130_fd_sc_hd and taken through the stock OpenROAD flow with the slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a 5 % derate and a 32 MHz clock.
+The logic is synthesised onto sky130_fd_sc_hd and taken through the stock OpenROAD flow. It is timed at the kit's ss_n40C_1v35 and ff_n40C_1v95 Liberty corners, which cover the IP's 1.4 V and -6 C, with a 5 % derate and a 64 MHz clock. The counting path (synchronisers, counter and stop) is timed at the full rate; the divider and the search take two cycles a step and are two-cycle paths in the SDC. Each register group has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen.
 
 | Figure | Value | Source |
 |---|---|---|
-| Die area | 37,438 um2 | ``flow`` |
-| Standard cells | 1,925 instances, 12,527 um2, 35 % utilisation | ``flow`` |
+| Die area | 206.1 x 206.1 um (42,473 um2) | ``flow`` |
+| Standard cells | 1,677 instances, 132 of them flops, 13,887 um2, 34 % utilisation | ``flow`` |
 | Routing DRC and antenna violations | 0 | ``flow`` |
-| Worst setup slack, both corners | 3.43 ns (slow corner, on the 5 ns bound from EN to the flops' clear; 14.0 ns on clocked paths) | ``flow`` |
-| Worst hold slack, both corners | 0.138 ns (fast corner) | ``flow`` |
+| Worst setup slack, both corners, 64 MHz | 1.61 ns (slow corner, from the counter into the divider's clock gate, a full-rate path) | ``flow`` |
+| Worst hold slack, both corners, 64 MHz | 0.092 ns (fast corner, CODE[3] to its output) | ``flow`` |
+| Routed TRIG net against the benches' load on TRIG | 2.13 fF routed (0.32 fF of it wire) against 2.73 fF in the benches | ``flow`` |
 
 ## Layout
 
@@ -139,8 +141,8 @@ The front end is drawn in Magic from the kit's device generators as one cell, lo
 | VDDA | metal 4 | west, y 17.1 to 19.7 |
 | VSS | metal 3 | west, y 0 to 10, the end of the VSS bus |
 | SENSE | metal 4 | west, y 49.3 to 57.3 |
-| REF | metal 4 | west, y 59.1 to 64.1 |
-| NTC | metal 4 | west, y 66.3 to 71.3 |
+| REF | metal 4 | west, y 65.4 to 70.4 |
+| NTC | metal 4 | west, y 77.1 to 82.1 |
 | PRE_B | metal 4 | south, x 17.3 to 17.9 |
 | TRIG | metal 4 | south, x 30.3 to 30.7 |
 | PD_REF | metal 4 | south, x 101.6 to 102.2 |
@@ -160,9 +162,9 @@ The views of the front end are listed below. Build files are not committed, and 
 | lobtdc_frontend | 474.6 x 512.7 | 243,317 |
 | lobtdc_cap (leaf) | 357.4 x 502.7 | 179,665 |
 | lobtdc_schmitt (leaf) | 68.4 x 33.2 | 2,274 |
-| lobtdc_pulldown (leaf) | 53.4 x 9.9 | 528 |
+| lobtdc_pulldown (leaf) | 16.0 x 26.9 | 430 |
 | lobtdc_precharge (leaf) | 9.4 x 10.0 | 94 |
-| lobtdc_logic (routed) | 193.5 x 193.5 | 37,438 |
+| lobtdc_logic (routed) | 206.1 x 206.1 | 42,473 |
 
 ![The assembled front end, lobtdc_frontend, drawn from the GDS of make layout by make layout-picture](layout_frontend.png)
 
@@ -176,9 +178,9 @@ The views of the front end are listed below. Build files are not committed, and 
 
 **Decoupling.** The first precharge draws C x VDDA, 0.55 nC at 1.8 V, within about 1 us. Place at least 1 uF of ceramic decoupling at VDDA, which keeps that step under 0.6 mV, and let the regulator recover well within the 16 us precharge. The 2 mV rule applies from the rising edge of EN until VALID rises. The trigger has its own on-chip RC supply filter of about 5 ns, which removes clock noise only.
 
-**Clock.** CLK is specified at 32 MHz, where the reference count is about 1,030 and the thermistor count at 64 C at least 130, which keeps the quantisation inside the transfer-error budget. The code does not depend on the exact frequency, because both counts use the same clock within about 130 us. A clock so far off that the reference count leaves 256 to 4095 makes every reading fail with 0x80. Stop CLK at the hub while EN is low if the idle current matters, because the clock gate's own CLK pin still toggles.
+**Clock.** CLK is specified at 32 MHz, where the reference count is about 1,030 and the thermistor count at 64 C at least 130, which keeps the quantisation inside the transfer-error budget. The code does not depend on the exact frequency, because both counts use the same clock within about 130 us. A clock so far off that the reference count leaves 256 to 4095 makes every reading fail with 0x80. The logic is timed for up to 64 MHz. CLK enters the logic through one small AND gate enabled by EN, so a running CLK with EN low toggles nothing behind it, and every clock in the logic stops once VALID has risen.
 
-**Trigger output.** Place the logic's TRIG input buffer against the trigger's OUT pin. Each 5 fF of wire on TRIG costs about 3 ns of delay at ss and 1.4 V, and about 0.045 % of ratio with the thermistor at 64 C.
+**Trigger output.** TRIG enters the logic through one fixed buffer beside its TRIG pin on the logic's west edge. Place the logic so that this pin lies next to the front end's TRIG pin on its south edge: the benches allow 1 fF of route between the two pins, beside the buffer's input and the front end's own 7.3 fF of extracted wiring on TRIG. Each 5 fF more on TRIG costs about 3 ns of delay at ss and 1.4 V, and about 0.045 % of ratio with the thermistor at 64 C, where the ratio row has almost no margin left.
 
 ## Stability and start-up
 
@@ -186,14 +188,14 @@ No block is a feedback amplifier or self-biased, so no stability or start-up row
 
 ## Open items
 
-Both sign-off runs (signoff/lobtdc.toml and signoff/lobtdc_core.toml) ended with SIGNOFF PASS in the CI run above, which came before the front end was assembled into one cell. On the assembled front end, ``signoff run signoff/lobtdc_core.toml`` ends with SIGNOFF PASS, with DRC, LVS, the LEF and the ratio row at its 36 points (worst 0.288 % at ss_rc_low_cold, 1.4 V, thermistor 64 C). The items below are still open. The first three are listed in signoff/pending, which CI prints, and gate nothing. The last two are not listed, and signoff/lobtdc.toml cannot pass until they are mended.
+In the CI run named above, signoff/lobtdc_core.toml ended with SIGNOFF PASS and signoff/lobtdc.toml with SIGNOFF OPEN, because the locked timer-mode rows have no bench yet. Only SIGNOFF PASS is signed off. The items below are open. Each is listed in signoff/pending, which CI prints.
 
 | Item | Status |
 |---|---|
-| Current with EN low at 64 C (stretch row) | 303 nA at tt and up to 325 nA at ff_hot, against 20 nA. Most of it is the clock gate's CLK input, which keeps toggling while EN is low. The hub must stop CLK while EN is low, and the logic's supply must be switched off, to come near 20 nA. The row is a stretch row and gates nothing. |
-| Trigger trip level at the skewed corner | VL/VDD reaches 0.470 at fs, 1.4 V, -6 C (``make crossings``, extracted cells), above the block budget of 0.45. No row is missed there, because a higher VL only shortens both discharges. |
-| Row labels of the sign-off table | signoff's table labels the rows of lobtdc.toml "met on the schematic", although every run simulates the extracted netlists of the four cells. This is a fault of the sign-off command's report, listed as a tool item. |
-| Model bench on the assembled front end | The model bench builds its own trigger deck, which probes the trigger's filter node by its schematic name (xdut_ref.xtrigger.vf). The flat extraction of the assembly names it xdut_ref.xtrigger_vf, and signoff renames such probes in plain decks only, so the bench stops and model_agreement and transfer_error are not measured. |
-| Planted pin-load fault | ntc_pin_load_slip was planted in an estimated wire load on the NTC pin, which the drawn front end no longer has, so its patch does not apply. |
+| Ratio margin at the drawn-core corner | The ratio row reads 0.299 % against 0.3 % at ss_rc_low_cold, 1.4 V, thermistor 64 C (``ratio`` in signoff/lobtdc_core.toml, extracted front end, capacitance only). The metal resistance of the discharge path, which that extraction leaves out, adds about 0.007 % there by hand calculation, so the point would read about 0.306 %. The trigger's output load (7.3 fF of wiring in the front end) is the first place to win this margin back. |
+| Current with EN low at 64 C (stretch row) | 54.8 nA at ff_hot and 10.9 nA at ss_cold against 20 nA, and 19.8 nA at tt, where the row is met. CLK stops at the logic's input gate, and what remains is the logic's leakage. Switching off the logic's supply while EN is low, as timer mode's power switch will, is the way to 20 nA at ff_hot. The row is a stretch row and gates nothing. |
+| Trigger trip level at the skewed corner | VL/VDD reached 0.470 at fs, 1.4 V, -6 C (``make crossings`` on the four cells extracted one by one, before the front end was drawn as one cell), above the block budget of 0.45. No row is missed there, because a higher VL only shortens both discharges. |
+| Row labels of the sign-off table | signoff's table labels the rows of lobtdc.toml "met on the schematic", although every run simulates the extracted front end. This is a fault of the sign-off command's report, listed as a tool item. |
+| Timer mode | The locked timer-mode rows, their benches and the new cells are not built yet. The always-on macro lobtdc_timer exists in RTL and passes its Icarus test, but is not in the circuit. |
 
 The trigger also misses its own block budgets for delay (5 ns), crowbar current and trip shift at most corners and crossings. These budgets feed the ratio row, which holds at every corner, supply and thermistor temperature.

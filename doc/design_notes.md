@@ -165,6 +165,14 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Stray bracket in the TRIG report call.** The flow script closed one bracket too many in its call of the TRIG net parser, which then looked for a net named TRIG] and stopped the flow after the power report. The bracket was removed.
 
+**TRIG load read from an estimate that is gone.** The flow compared the routed TRIG net with the benches' load, which it took as the kit buffer in the decks plus the 1 fF wire estimate on TRIG in lobtdc_frontend. The drawn front end has no wire estimates, so the check would have read no load there and stopped the flow. The 1 fF route from the front end's TRIG pin to the logic's edge buffer is now a capacitor in the conversion, ratio and idle decks, and the flow reads the load from the decks alone (2.73 fF against 2.13 fF routed, ``flow`` at tt with `signoff sim`).
+
+**Longest bench started last.** In the first clean-clone CI run with the drawn front end, signoff started the flow bench, the longest single run (about 16 minutes on one core), after every other bench, and it ran alone for the last ten minutes. The benches are now listed longest first in signoff/lobtdc.toml, and the two configurations run at once.
+
+**Self-clearing power request.** The always-on macro first cleared its power request with a flop on the ring oscillator's clock, which the request in turn cleared, and Yosys reported the pair as a logic loop. The request now toggles on the wake-up clock at each interval's end, and the ring oscillator's clock acknowledges it by copying it once the reading is done, so the power is on while the two differ and neither flop clears the other.
+
+**Clears not seen from initialised inputs.** In Icarus the timer testbench first started TIMER and EN at 0 by initialisation, which gives no falling edge, so the flops with asynchronous clears stayed at X and every output was unknown. The testbench now starts both at X and drops them 1 ns later, as a supply ramp with both inputs held low does.
+
 ## Block decks
 
 **A missing analysis read another's vectors.** When the trigger and precharge decks' arithmetic moved into measure includes, a precharge run with the operating point alone printed cap_pf = 0, because a vector of the same name was found in another plot. Each include now opens an empty plot first and names the plot of each analysis, so a missing analysis gives no figure.
