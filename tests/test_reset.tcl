@@ -31,6 +31,8 @@ set watchedClocks {
 }
 set flopClocks {}
 foreach path [lsort [glob rtl/*.sv]] {
+    # The always-on macro's clocks are watched by the timer testbench
+    if {[file tail $path] eq "lobtdc_timer.sv"} continue
     set handle [open $path]
     set text [read $handle]
     close $handle
