@@ -179,6 +179,14 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Block decks lost their cells with the assembly.** Once the front end is drawn as one cell, signoff supplies lobtdc_frontend alone, because a listed parent hides its children, and a deck that names lobtdc_schmitt or lobtdc_precharge would find no cell. The trigger, jitter and precharge decks now drive the trigger and the precharge switch through the front end's own ports, with the other switches held off by kit buffers. The trigger then sees the array and the wiring of the drawn SENSE node instead of an ideal 300 pF, so the model can no longer take the discharge slopes from the deck's resistor and capacitor values. The trigger deck measures both slopes where IN crosses each trip level, by a central difference over 40 ns, since ngspice's meas has no working derivative (``deriv`` reports that it is not supported), and the jitter deck takes its slope and discharge time from its own transient in the same way.
 
+## Power switch
+
+**Leakage read from trapezoidal ringing.** The first switch deck read 0.62 nA of off leakage at tt and 1.03 nA at ff_hot, but an operating point with SLEEP high and VDDS at 0 V gave 0.07 nA. The trapezoidal rule left microamperes of alternating capacitive current in the supply branch long after SLEEP rose, and the window average kept part of it. The deck now integrates with the gear method and reads 0.079 nA at ff_hot, as the operating point does (``switch`` with `signoff sim`, schematic).
+
+**Main header turned on too fast.** With a 0.42/6 um pull-down on the main header's gate, the main header's turn-on set the in-rush: 2.45 mA at tt and ff_hot, and 3.32 mA at ss, 1.95 V and -6 C. The gate passed the header's threshold within a few tens of ns, while VDDS was still 0.6 to 0.7 V below VDD. A pull-down of 12 um length takes the gate from 90 % to 10 % of VDD in about 165 ns, which gives 1.54 mA at tt and ff_hot and 2.09 mA at ss, 1.95 V, and lengthens the rise at ss_cold from 0.86 to 0.95 us.
+
+**Cell not found by the deck.** The first switch run stopped on an unknown subcircuit lobtdc_switch, because signoff supplies a cell only where the deck includes its file. The deck includes spice/lobtdc_switch.spice, as the front-end decks include theirs.
+
 ## Series resistance of the discharge path
 
 Extraction is capacitance only, so the metal between the capacitor and the pins is not simulated. Its resistance is taken here by hand from the kit's sheet and via resistances (metal 1 and 2 at 0.125, metal 3 and 4 at 0.047 and metal 5 at 0.0285 Ohm per square; via 4.5, via3 3.41 Ohm a cut) and from the widths and lengths that layout/core.tcl draws. A strap that collects or delivers its current evenly along its length counts as a third of its resistance when it is fed from one end, and a twelfth when it is fed from both.
