@@ -136,7 +136,10 @@ set unknownOutputs [dict get $result unknown_outputs]
 
 # Compile the logic with the model
 puts "logic: compiling the logic with the front-end model"
-set sources [lsearch -all -inline -not [lsort [glob rtl/lobtdc_*.sv]] *_cosim.sv]
+if {[catch {rtl_sources logic} sources]} {
+    puts stderr "logic: $sources"
+    exit 1
+}
 set overrides {}
 dict for {name value} $modelParameters { lappend overrides -Plogic_tb.$name=$value }
 set modelBench [file join $work logic_tb.vvp]

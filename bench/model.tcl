@@ -195,7 +195,9 @@ set overrides {}
 foreach name {VDD K RON C T_D} value $parameters {
     lappend overrides [format "-Pmodel_tb.%s=%.9g" $name $value]
 }
-set sources [lsearch -all -inline -not [lsort [glob [file join $root rtl lobtdc_*.sv]]] *_cosim.sv]
+if {[catch {exec make -s --no-print-directory -C $root logic_sources} sources]} { fail "make logic_sources failed: $sources" }
+set sources [lmap path [string trim $sources] {file join $root $path}]
+if {![llength $sources]} { fail "make logic_sources lists no RTL" }
 lappend sources [file join $root model lobtdc_frontend_model.sv] [file join $root bench model_tb.sv]
 puts "model: compiling the RTL and the model sweep"
 if {[catch {exec iverilog -g2012 -Wall -Wno-timescale {*}$overrides -o model_tb.vvp {*}$sources 2>@1} message]} {

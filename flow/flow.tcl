@@ -55,12 +55,12 @@ if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores 
 }
 
 # Take the logic's source list from the build
-if {[catch {exec make -s --no-print-directory flow_sources} sources]} {
-    fail "make flow_sources failed: $sources"
+if {[catch {exec make -s --no-print-directory logic_sources} sources]} {
+    fail "make logic_sources failed: $sources"
 }
 set sources [string trim $sources]
 if {![llength $sources]} {
-    fail "make flow_sources lists no RTL"
+    fail "make logic_sources lists no RTL"
 }
 set ::env(LOBTDC_ROOT) $root
 set ::env(LOGIC_RTL) $sources

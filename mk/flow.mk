@@ -1,11 +1,7 @@
 # Routed logic
 
-.PHONY: flow flow_sources
+.PHONY: flow
 
 # Take the logic through the stock OpenROAD flow and print its figures
 flow:
 	tclsh flow/flow.tcl
-
-# List the RTL for the flow script
-flow_sources:
-	@echo $(LOGIC_RTL)

@@ -2,6 +2,8 @@
 
 LOGIC_RTL := $(addprefix rtl/,lobtdc_clock_input.sv lobtdc_clock_gate.sv lobtdc_sync.sv lobtdc_counter.sv lobtdc_divider.sv \
 	lobtdc_sequencer.sv lobtdc_table.sv lobtdc_logic.sv)
+TIMER_RTL := $(addprefix rtl/,lobtdc_clock_input.sv lobtdc_clock_gate.sv lobtdc_clock_mux.sv lobtdc_isolation.sv \
+	lobtdc_always_on_buffer.sv lobtdc_timer.sv)
 LOGIC_CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIBERTY := $(LOGIC_CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_CELL_SPICE := $(LOGIC_CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
@@ -9,12 +11,19 @@ LOGIC_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd_
 LOGIC_HEADER := .subckt lobtdc_logic CLK EN TRIG PRE_B PD_NTC PD_REF \
 	CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID VDD VSS
 
-.PHONY: table cosim synth
+.PHONY: table cosim synth logic_sources timer_sources
 
 all: cosim synth
 
 
 cosim: build/cosim/lobtdc_cosim.so
+
+# List each macro's RTL for the scripts that compile it
+logic_sources:
+	@echo $(LOGIC_RTL)
+
+timer_sources:
+	@echo $(TIMER_RTL)
 
 synth: build/logic/lobtdc_logic.spice
 

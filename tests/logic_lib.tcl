@@ -1,9 +1,31 @@
 # Logic testbench helpers
 
+# List a macro's RTL as mk/logic.mk gives it (logic or timer)
+proc rtl_sources {macro} {
+    if {[catch {exec make -s --no-print-directory ${macro}_sources} sources]} {
+        error "make ${macro}_sources failed: $sources"
+    }
+    set sources [string trim $sources]
+    if {![llength $sources]} { error "make ${macro}_sources lists no RTL" }
+    foreach path $sources {
+        if {![file readable $path]} { error "make ${macro}_sources lists $path, which cannot be read" }
+    }
+    return $sources
+}
+
+# List the RTL of both macros, each file once
+proc all_rtl_sources {} {
+    set sources {}
+    foreach path [concat [rtl_sources logic] [rtl_sources timer]] {
+        if {$path ni $sources} { lappend sources $path }
+    }
+    return $sources
+}
+
 # Compile the RTL and the testbench
 proc compile_bench {work} {
     file mkdir $work
-    set sources [lsearch -all -inline -not [lsort [glob rtl/lobtdc_*.sv]] *_cosim.sv]
+    set sources [rtl_sources logic]
     set bench [file join $work bench.vvp]
     exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_tb.sv 2>@1
     return $bench

@@ -4,11 +4,11 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] logic_lib.tcl]
 cd $::root
 
-# Compile the timer testbench with every RTL file of both macros
+# Compile the timer testbench with both macros' RTL as mk/logic.mk lists it
 puts "timer: compiling the testbench"
 set work [file join build tests timer]
 file mkdir $work
-set sources [lsearch -all -inline -not [lsort [glob rtl/lobtdc_*.sv]] *_cosim.sv]
+set sources [all_rtl_sources]
 set bench [file join $work timer.vvp]
 exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_timer_tb.sv 2>@1
 
