@@ -54,19 +54,33 @@ cref_high ref_high 0 5p
 cntc_rise ntc_rise 0 5p
 cref_rise ref_rise 0 5p
 
+* half the logic supply, where the reference trigger's buffer has switched
+.csparam half_logic={vdd/2}
+
 * start every discharge from a full precharge
 .ic v(in_ref)={vdd} v(in_fast)={vdd} v(in_high)={vdd} v(in_rise)=0
 
 .control
 save in_ref buf_ref in_fast buf_fast in_high out_high xload_high.a_634_159# in_rise buf_rise vdd_logic xdut_ref.xtrigger.vf vsup_ref#branch vsup_fast#branch
 
-* Cap the step at 0.5 ns because a 2 ns step moves the trip levels by up to 0.25 mV.
-tran 0.1n 48u 0 0.5n
-set trip_plot = $curplot
-
-* Sweep the rail response for the supply filter corner
+* Sweep the rail response for the supply filter corner, ahead of the
+* transient, which ends paused
 ac dec 50 100k 10g
 set rail_plot = $curplot
+
+* Cap the step at 0.5 ns because a 2 ns step moves the trip levels by up to 0.25 mV.
+* End the run 100 ns after the reference trigger has switched, the last crossing
+* that the measures read, instead of at the slowest corner's 48 us.
+stop when v(buf_ref) > $&half_logic
+tran 0.1n 48u 0 0.5n
+let tlast = time[length(time) - 1]
+if tlast lt 48u
+  let tend = tlast + 100n
+  delete all
+  stop when time > $&tend
+  resume
+end
+set trip_plot = $curplot
 .endc
 
 * trip levels, slopes, delays, crowbar and filter corner

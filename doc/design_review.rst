@@ -206,7 +206,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - TIMER low cleared the whole always-on macro, which host mode needs, so with TIMER tied low EN would not power the conversion logic and conv would read no code.
      - serious
      - Two clears: TIMER low clears the timer's own registers, EN low while TIMER is low and TIMER rising clear the host path and the shared registers. The cosim wrapper applies both at its first evaluation.
-     - Later work (timer mode): conv with both macros and the switch in the circuit, the Icarus reset test of both macros from X, and the logic bench. Not covered yet.
+     - ``test_timer``: both macros from X in Icarus, TIMER falling in a timer reading and rising in a host reading (fall and rise cases), host readings with the counts of the logic alone. Later work: conv with both macros and the switch in the circuit, and the logic bench. Not covered yet.
    * - F2
      - Nothing timed the logic where it is slowest. At the kit's ss_n40C_1v35 Liberty the routed logic missed 32 MHz by 14.8 ns on its CODE path, and a plain ring oscillator spans 5.7:1 over the corners.
      - serious
@@ -216,7 +216,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The switch's budgets conflicted: 20 mV of drop needs about 42 um of hvt PMOS, whose in-rush at ff is 9.3 mA against 5 mA, and a plain pfet_01v8 at minimum length leaks 14 nA/um at ff, 64 C.
      - minor
      - A staged header, hvt or L of at least 0.5 um.
-     - Later work (timer mode): switch deck at every corner, sleep rows. Not covered yet.
+     - ``switch`` deck at every corner with `signoff sim` (schematic): 12.2 mV of drop at ss_cold, 0.08 nA off at ff_hot, 1.5 mA peak in-rush, VDDS up in 0.95 us. It has no row, so CI does not run it. Later work: sleep rows. Not covered yet.
    * - F4
      - The passives alone move the wake-up period by +32 % and -26 %, which used up a 30 % budget.
      - minor
@@ -231,7 +231,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The always-on macro needs about 52 flops, not 40, so the sleep figure from the Liberty's leakage would be about 225 nA.
      - minor
      - Leakage budgeted from the transistors (about 50 nA at ff, 64 C), and the host delay counter shares the prescaler's low bits.
-     - Later work (timer mode): sleep rows. Not covered yet.
+     - The always-on macro synthesises to 40 flops and one latch (``make synth``, build/logic/lobtdc_timer.spice). Later work: sleep rows on its transistors. Not covered yet.
    * - F7
      - The plan said the switch brings the enable-low current near 20 nA at the fast corner, but the always-on macro alone leaks about 50 nA there.
      - minor
@@ -241,7 +241,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A sleep deck that passes through a reading with the logic as kit-cell transistors takes 80 to 150 minutes.
      - minor
      - The first reading comes one interval after TIMER rises, and the sleep deck measures in that first interval.
-     - Later work (timer mode): sleep rows, the timer bench's printed interval. Not covered yet.
+     - ``test_timer`` (interval_first_start: the first reading starts 130 wake-up periods after TIMER rises, one interval and the two edges that start it). Later work: sleep rows and the timer bench's printed interval. Not covered yet.
    * - F9
      - At 256 Hz no settled period can end within 5 ms at ss_cold, and the start-up row covered supply ramps only.
      - minor

@@ -179,6 +179,8 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Block decks lost their cells with the assembly.** Once the front end is drawn as one cell, signoff supplies lobtdc_frontend alone, because a listed parent hides its children, and a deck that names lobtdc_schmitt or lobtdc_precharge would find no cell. The trigger, jitter and precharge decks now drive the trigger and the precharge switch through the front end's own ports, with the other switches held off by kit buffers. The trigger then sees the array and the wiring of the drawn SENSE node instead of an ideal 300 pF, so the model can no longer take the discharge slopes from the deck's resistor and capacitor values. The trigger deck measures both slopes where IN crosses each trip level, by a central difference over 40 ns, since ngspice's meas has no working derivative (``deriv`` reports that it is not supported), and the jitter deck takes its slope and discharge time from its own transient in the same way.
 
+**Trigger deck ran past its last crossing.** The trigger deck ran every corner to 48 us, the slowest corner's reference discharge, although its last crossing at tt comes at 31 us, and the model bench runs it at every corner and again for each of the two planted precharge faults. The deck now stops 100 ns after the reference trigger's buffer has switched, and runs the rail's AC sweep ahead of the transient, because a sweep run after a paused transient left the measures without its time vector. That saves about a third of the time steps, since the reference trigger switches at about 31 us at tt and 29 us at ff_hot. Every figure of the deck at tt, and every figure of the model bench at ff_hot, is unchanged to the printed digit, and the trigger deck now takes 95 s at tt and 97 s inside the model bench at ff_hot (``schmitt`` and ``model`` with `signoff sim`, extracted front end, ngspice on one core each).
+
 ## Power switch
 
 **Leakage read from trapezoidal ringing.** The first switch deck read 0.62 nA of off leakage at tt and 1.03 nA at ff_hot, but an operating point with SLEEP high and VDDS at 0 V gave 0.07 nA. The trapezoidal rule left microamperes of alternating capacitive current in the supply branch long after SLEEP rose, and the window average kept part of it. The deck now integrates with the gear method and reads 0.079 nA at ff_hot, as the operating point does (``switch`` with `signoff sim`, schematic).
