@@ -110,6 +110,11 @@ set benchCases {
     {abort_divide {celsius 20} {ohms 100e3} divide}
     {abort_search {celsius 20} {ohms 100e3} search}
     {abort_done {celsius 20} {ohms 100e3} done}
+    {timer_20c {celsius 20} {ohms 100e3} timer}
+    {timer_64c {celsius 64} {ohms 100e3} timer}
+    {timer_minus_6c {celsius -6} {ohms 100e3} timer}
+    {timer_enable_toggled {celsius 20} {ohms 100e3} timer_toggle}
+    {timer_falls_in_reading {celsius 20} {ohms 100e3} timer_fall}
 }
 
 # Stop here when sourced by a test
@@ -136,7 +141,7 @@ set unknownOutputs [dict get $result unknown_outputs]
 
 # Compile the logic with the model
 puts "logic: compiling the logic with the front-end model"
-if {[catch {rtl_sources logic} sources]} {
+if {[catch {all_rtl_sources} sources]} {
     puts stderr "logic: $sources"
     exit 1
 }

@@ -7,7 +7,9 @@ module logic_tb #(
   parameter real K = 0.35,
   parameter real RON = 6.0,
   parameter real C = 306.0e-12,
-  parameter real T_D = 5.0
+  parameter real T_D = 5.0,
+  parameter real WAKE_NS = 2000.0,
+  parameter real RING_NS = 40.0
 );
 
   localparam real CLOCK_NS = 31.25;
@@ -24,12 +26,29 @@ module logic_tb #(
 
   logic       CLK = 1'b0;
   logic       EN;
+  logic       TIMER;
+  logic [3:0] INTERVAL = 4'd0;
+  logic       WCLK = 1'b0;
+  logic       RCLK = 1'b0;
   logic       TRIG;
   logic       PRE_B;
   logic       PD_NTC;
   logic       PD_REF;
   logic [7:0] CODE;
   logic       VALID;
+  logic       WAKE_ENABLE;
+  logic       RING_ENABLE;
+  logic       SLEEP;
+  logic       EN_C;
+  logic       CLK_C;
+  logic       PRE_B_C;
+  logic       PD_NTC_C;
+  logic       PD_REF_C;
+  logic [7:0] CODE_C;
+  logic       VALID_C;
+  real        clock_ns = CLOCK_NS;
+  logic       reading_on;
+  logic       check_clock;
   real        r_ntc = REFERENCE_OHMS;
   real        r_ref = REFERENCE_OHMS;
 
@@ -50,7 +69,19 @@ module logic_tb #(
   logic [7:0] last_code = ERROR_CODE;
   logic       last_valid = 1'b0;
 
-  lobtdc_logic dut (.*);
+  // Both macros, the conversion logic behind the always-on timer
+  lobtdc_timer timer (.*);
+
+  lobtdc_logic dut (
+    .CLK(CLK_C),
+    .EN(EN_C),
+    .TRIG,
+    .PRE_B(PRE_B_C),
+    .PD_NTC(PD_NTC_C),
+    .PD_REF(PD_REF_C),
+    .CODE(CODE_C),
+    .VALID(VALID_C)
+  );
 
   lobtdc_frontend_model #(.VDD(VDD), .K(K), .RON(RON), .C(C), .T_D(T_D)) frontend (
     .PRE_B,
@@ -63,6 +94,24 @@ module logic_tb #(
 
   always #(CLOCK_NS / 2.0) CLK = ~CLK;
 
+  // Run the wake-up and ring oscillators while the timer enables them
+  always begin
+    wait (WAKE_ENABLE === 1'b1);
+    #(WAKE_NS / 2.0) WCLK = 1'b1;
+    #(WAKE_NS / 2.0) WCLK = 1'b0;
+  end
+
+  always begin
+    wait (RING_ENABLE === 1'b1);
+    #(RING_NS / 2.0) RCLK = RING_ENABLE;
+    #(RING_NS / 2.0) RCLK = 1'b0;
+  end
+
+  // A reading runs with EN high in host mode and with TIMER high in timer
+  // mode, where the ring oscillator clocks it
+  assign reading_on = EN === 1'b1 || TIMER === 1'b1;
+  assign check_clock = TIMER === 1'b1 ? RCLK : CLK;
+
   // Report one failed check
   task automatic fail(input string reason);
     failures++;
@@ -74,7 +123,7 @@ module logic_tb #(
 
   // Follow the reading on the outputs
   always @(negedge PRE_B)
-    if (EN === 1'b1) begin
+    if (reading_on) begin
       if (milestone == 0)
         milestone = 1;
       else if (milestone == 2)
@@ -82,28 +131,37 @@ module logic_tb #(
     end
 
   always @(posedge PD_REF)
-    if (EN === 1'b1 && milestone == 1) begin
+    if (reading_on && milestone == 1) begin
       milestone = 2;
       reference_start = $realtime;
     end
 
   always @(posedge PD_NTC)
-    if (EN === 1'b1 && milestone == 3) begin
+    if (reading_on && milestone == 3) begin
       milestone = 4;
       thermistor_start = $realtime;
     end
 
   always @(negedge PD_NTC)
-    if (EN === 1'b1 && milestone == 4)
+    if (reading_on && milestone == 4)
       milestone = 5;
 
   always @(posedge VALID)
-    if (EN === 1'b1)
+    if (reading_on)
       milestone = 6;
+
+  // Keep the conversion logic's counts as it hands CODE over, because in
+  // timer mode it is cleared and switched off right after
+  int counted_ntc = -1;
+  int counted_ref = -1;
+  always @(posedge VALID_C) begin
+    counted_ntc = dut.counter.count;
+    counted_ref = dut.counter.reference_count;
+  end
 
   // Time each discharge from its pull-down edge to the rise of TRIG
   always @(posedge TRIG)
-    if (EN === 1'b1) begin
+    if (reading_on) begin
       if (milestone == 2 && PD_REF === 1'b1 && reference_ns < 0.0)
         reference_ns = $realtime - reference_start;
       if (milestone == 4 && PD_NTC === 1'b1 && thermistor_ns < 0.0)
@@ -129,16 +187,16 @@ module logic_tb #(
     if (started)
       #0.01 check_switches();
 
-  // VALID falls only with EN
+  // VALID falls only as the reading ends
   always @(negedge VALID)
-    if (started && EN === 1'b1)
-      fail("VALID fell while EN was high");
+    if (started && reading_on)
+      fail("VALID fell during a reading");
 
   // Check the settled outputs once a cycle, half a cycle after the clock edge
-  always @(negedge CLK)
+  always @(negedge check_clock)
     if (started) begin
       check_switches();
-      if (EN !== 1'b1) begin
+      if (!reading_on) begin
         check_enable_low("while EN is low");
         code_lead = 0;
       end else begin
@@ -179,7 +237,7 @@ module logic_tb #(
     real cycles;
     if (ns < 0.0)
       return COUNT_LIMIT;
-    cycles = ns / CLOCK_NS;
+    cycles = ns / clock_ns;
     if (cycles >= COUNT_LIMIT)
       return COUNT_LIMIT;
     return $rtoi(cycles);
@@ -190,7 +248,7 @@ module logic_tb #(
     real fraction;
     if (ns < 0.0 || ns >= COUNT_LIMIT * CLOCK_NS)
       return;
-    fraction = ns / CLOCK_NS - $rtoi(ns / CLOCK_NS);
+    fraction = ns / clock_ns - $rtoi(ns / clock_ns);
     if (fraction < 0.001 || fraction > 0.999)
       fail($sformatf("the %s discharge ends %0.4f cycle from a clock edge, too close for a sure count",
                      side, fraction < 0.5 ? fraction : 1.0 - fraction));
@@ -243,6 +301,8 @@ module logic_tb #(
     milestone = 0;
     reference_ns = -1.0;
     thermistor_ns = -1.0;
+    counted_ntc = -1;
+    counted_ref = -1;
     repeat (4) @(posedge CLK);
     #7.3 EN = 1'b1;
   endtask
@@ -297,8 +357,9 @@ module logic_tb #(
     drop_enable($sformatf("just after EN fell in %s", state));
   endtask
 
-  // Take one whole reading and check its code
-  task automatic take_reading();
+  // Take one whole reading and check its code, in host mode or on the timer
+  // with EN toggling when asked
+  task automatic take_reading(input bit timer_mode = 1'b0, input bit toggle_enable = 1'b0);
     bit         reached;
     int         thermistor_count;
     int         reference_count;
@@ -309,13 +370,22 @@ module logic_tb #(
     real        ratio;
     real        tolerance;
     logic [7:0] code;
-    raise_enable();
+    if (timer_mode)
+      raise_timer(toggle_enable);
+    else
+      raise_enable();
     wait_milestone(6, READING_CYCLES, reached);
     if (!reached) begin
-      drop_enable("after a reading without VALID");
+      if (timer_mode)
+        drop_timer("after a timer reading without VALID");
+      else
+        drop_enable("after a reading without VALID");
       return;
     end
-    @(negedge CLK);
+    if (timer_mode)
+      #(RING_NS / 2.0);
+    else
+      @(negedge CLK);
     code = CODE;
 
     // Counts from the model's discharge times
@@ -325,11 +395,10 @@ module logic_tb #(
     thermistor_count = expected_count(thermistor_ns);
     check_target("ref_count", reference_count);
     check_target("ntc_count", thermistor_count);
-    if (dut.counter.count !== 16'(thermistor_count))
-      fail($sformatf("thermistor count %0d, expected %0d", dut.counter.count, thermistor_count));
-    if (dut.counter.reference_count !== 12'(reference_count))
-      fail($sformatf("stored reference count %0d, expected %0d", dut.counter.reference_count,
-                     reference_count % 4096));
+    if (counted_ntc != thermistor_count)
+      fail($sformatf("thermistor count %0d, expected %0d", counted_ntc, thermistor_count));
+    if (counted_ref != reference_count % 4096)
+      fail($sformatf("stored reference count %0d, expected %0d", counted_ref, reference_count % 4096));
     failed_reading = thermistor_count < 8 || thermistor_count >= COUNT_LIMIT
                      || reference_count < 256 || reference_count > 4095;
 
@@ -363,9 +432,56 @@ module logic_tb #(
         fail($sformatf("CODE %0d, expected %0.3f within %0.3f", $signed(code), ideal, tolerance));
     end
 
-    // Hold the code, then drop EN
-    repeat (12) @(posedge CLK);
-    drop_enable("just after EN fell with VALID high");
+    // Hold the code, then drop EN, or check the timer's power-down and drop TIMER
+    if (timer_mode) begin
+      #(6.0 * RING_NS);
+      if (SLEEP !== 1'b1 || EN_C !== 1'b0 || RING_ENABLE !== 1'b0 || VALID !== 1'b1 || CODE !== code)
+        fail($sformatf("not powered down after the timer reading: SLEEP %b EN_C %b RING %b VALID %b CODE %h",
+                       SLEEP, EN_C, RING_ENABLE, VALID, CODE));
+      repeat (12) @(posedge CLK);
+      drop_timer("just after TIMER fell with VALID high");
+    end else begin
+      repeat (12) @(posedge CLK);
+      drop_enable("just after EN fell with VALID high");
+    end
+  endtask
+
+  // Raise TIMER between clock edges, with EN toggling through the reading
+  // when asked, which timer mode must ignore
+  task automatic raise_timer(input bit toggle_enable);
+    milestone = 0;
+    reference_ns = -1.0;
+    thermistor_ns = -1.0;
+    counted_ntc = -1;
+    counted_ref = -1;
+    clock_ns = RING_NS;
+    repeat (4) @(posedge CLK);
+    #7.3 TIMER = 1'b1;
+    if (toggle_enable)
+      fork
+        while (TIMER === 1'b1 && milestone < 6) #(777.7) EN = ~EN;
+      join_none
+  endtask
+
+  // Drop TIMER and check the outputs at once
+  task automatic drop_timer(input string where);
+    #5.1 EN = 1'b0;
+    TIMER = 1'b0;
+    #0.01 check_enable_low(where);
+    clock_ns = CLOCK_NS;
+    repeat (6) @(posedge CLK);
+  endtask
+
+  // Drop TIMER in the middle of a timer reading's reference discharge
+  task automatic abort_timer();
+    bit reached;
+    int cycles;
+    raise_timer(1'b0);
+    wait_milestone(2, READING_CYCLES, reached);
+    cycles = $rtoi(discharge_ns(r_ref) / CLOCK_NS / 2.0);
+    repeat (cycles) @(posedge CLK);
+    $display("case %0d %s: TIMER dropped in %s", case_number, case_name, dut.sequencer.state.name());
+    drop_timer("just after TIMER fell in a timer reading");
   endtask
 
   // Compare a count with the one the case aims at, when it names one
@@ -383,8 +499,9 @@ module logic_tb #(
     if (!$value$plusargs("cases=%d", cases) || cases < 1)
       $fatal(1, "missing +cases");
 
-    // Start every flop at X, then clear it with EN low
+    // Start every flop at X, then clear both macros with TIMER and EN low
     #1 EN = 1'b0;
+    TIMER = 1'b0;
     started = 1'b1;
     #0.01 check_enable_low("at the start");
 
@@ -394,10 +511,20 @@ module logic_tb #(
       read_ohms($sformatf("r_ntc_%0d", case_number), r_ntc);
       read_ohms($sformatf("r_ref_%0d", case_number), r_ref);
 
-      // Abort a reading when asked, then take a whole one
-      if ($value$plusargs($sformatf("abort_%0d=%%s", case_number), step))
-        abort_reading(step);
-      take_reading();
+      // Take a timer reading, or abort a reading when asked, then take a whole one
+      step = "";
+      void'($value$plusargs($sformatf("abort_%0d=%%s", case_number), step));
+      if (step == "timer")
+        take_reading(1'b1, 1'b0);
+      else if (step == "timer_toggle")
+        take_reading(1'b1, 1'b1);
+      else begin
+        if (step == "timer_fall")
+          abort_timer();
+        else if (step != "")
+          abort_reading(step);
+        take_reading();
+      end
     end
 
     $display("cases = %0d", cases);

@@ -206,7 +206,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - TIMER low cleared the whole always-on macro, which host mode needs, so with TIMER tied low EN would not power the conversion logic and conv would read no code.
      - serious
      - Two clears: TIMER low clears the timer's own registers, EN low while TIMER is low and TIMER rising clear the host path and the shared registers. The cosim wrapper applies both at its first evaluation.
-     - ``test_timer``: both macros from X in Icarus, TIMER falling in a timer reading and rising in a host reading (fall and rise cases), host readings with the counts of the logic alone. Later work: conv with both macros and the switch in the circuit, and the logic bench. Not covered yet.
+     - ``test_timer``: both macros from X in Icarus, TIMER falling in a timer reading and rising in a host reading (fall and rise cases), host readings with the counts of the logic alone; the ``logic`` bench around the model, with both macros, host readings at TIMER low, timer readings at -6, 20 and 64 C on a 25 MHz ring clock, EN toggled in timer mode and TIMER falling in a reading. Later work: conv with both macros and the switch in the circuit. Not covered yet.
    * - F2
      - Nothing timed the logic where it is slowest. At the kit's ss_n40C_1v35 Liberty the routed logic missed 32 MHz by 14.8 ns on its CODE path, and a plain ring oscillator spans 5.7:1 over the corners.
      - serious

@@ -149,6 +149,8 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 ## Logic bench and flow
 
+**Counts read after the power-down.** With both macros in the logic bench, the first timer-mode cases read the conversion logic's counts as 0, because the timer clears and switches off the conversion logic four ring cycles after the capture, before the bench looked. The bench now keeps the counts as VALID_C rises, in host mode as well (``logic`` with `signoff sim`).
+
 **String case in Icarus.** Icarus 13 mis-ran a case statement on strings in the logic bench, printed "VVP ERROR" and carried on. The bench uses if chains, and ``bench/logic.tcl`` treats any simulator error line as a broken run.
 
 **Threshold table as a ROM.** The stock flow's synthesis read the generated threshold table as a ROM and stopped at its memory limit. SYNTH_MEMORY_MAX_BITS is raised to 8192, and the table is mapped to gates.
