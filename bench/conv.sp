@@ -43,8 +43,10 @@ ctrig_route trig 0 1f ; route from the front end's TRIG pin to the logic's edge 
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model logic d_cosim simulation="$ROOT/build/cosim/lobtdc_cosim.so"
-abridge_in [clk en trig_o] [clk_d en_d trig_d] to_digital
-alogic [clk_d en_d trig_d] [pre_b_d pd_ntc_d pd_ref_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d] logic
+* host mode: TIMER, INTERVAL and both oscillator clocks held at ground
+abridge_in [clk en trig_o 0 0 0 0 0 0 0] [clk_d en_d trig_d timer_d interval3_d interval2_d interval1_d interval0_d wclk_d rclk_d] to_digital
+alogic [clk_d en_d trig_d timer_d interval3_d interval2_d interval1_d interval0_d wclk_d rclk_d]
++ [pre_b_d pd_ntc_d pd_ref_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d sleep_d ring_enable_d wake_enable_d] logic
 abridge_out [pre_b_d pd_ntc_d pd_ref_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d]
 + [pre_l pd_ntc_l pd_ref_l code0 code1 code2 code3 code4 code5 code6 code7 valid] to_analog
 
@@ -64,10 +66,11 @@ xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
 .control
 let half = vsupply / 2
 
-* Bound the run by the slowest reading: both precharges and the logic in
-* 25 us, and each discharge to a trip level of 0.2 VDD on 342 pF, below
-* the lowest level and above the highest capacitance of any corner.
-let tlimit = tenable + 25u + (100k + rthermistor) * 342p * ln(5)
+* Bound the run by the slowest reading: the timer's 128-cycle host delay,
+* both precharges and the logic in 30 us, and each discharge to a trip level
+* of 0.2 VDD on 342 pF, below the lowest level and above the highest
+* capacitance of any corner.
+let tlimit = tenable + 30u + (100k + rthermistor) * 342p * ln(5)
 
 * run until VALID rises, then one cycle more, where CODE is read
 stop when v(valid) > $&half

@@ -37,13 +37,15 @@ table:
 # Verilator model for d_cosim
 # vlnggen names its output after the first *.v argument, so the wrapper is
 # linked in under that suffix and Verilator is told the sources are SystemVerilog.
-build/cosim/lobtdc_cosim.so: $(LOGIC_RTL) rtl/lobtdc_cosim.sv
+COSIM_RTL := $(LOGIC_RTL) $(filter-out $(LOGIC_RTL),$(TIMER_RTL))
+
+build/cosim/lobtdc_cosim.so: $(COSIM_RTL) rtl/lobtdc_cosim.sv
 	@echo "cosim: building $@ with ngspice vlnggen"
 	rm -rf build/cosim
 	mkdir -p build/cosim
 	ln -s ../../rtl/lobtdc_cosim.sv build/cosim/lobtdc_cosim.v
 	cd build/cosim && ngspice vlnggen -- -sv --top-module lobtdc_cosim \
-		$(abspath $(LOGIC_RTL)) lobtdc_cosim.v < /dev/null > vlnggen.log 2>&1
+		$(abspath $(COSIM_RTL)) lobtdc_cosim.v < /dev/null > vlnggen.log 2>&1
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "cosim: vlnggen failed, see build/cosim/vlnggen.log"; exit 1; }
 
 # Kit-cell blackboxes in the pin order of the kit's SPICE netlist

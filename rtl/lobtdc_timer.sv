@@ -31,6 +31,7 @@ module lobtdc_timer (
   logic                      host_clock;
   logic                      host_armed;
   logic                      host_run;
+  logic                      host_enable;
   logic                      prescaler_source;
   logic                      prescaler_clock;
   logic                      prescaler_clear_n;
@@ -101,7 +102,7 @@ module lobtdc_timer (
 
   // Count wake-up periods, or CLK cycles up to the host delay
   assign prescaler_clear_n = TIMER ? timer_ready : host_run;
-  assign terminal = (PRESCALER_BITS'(1) << (HOST_DELAY_BITS + interval)) - PRESCALER_BITS'(1);
+  assign terminal = (PRESCALER_BITS'(1) << (HOST_DELAY_BITS + 32'(interval))) - PRESCALER_BITS'(1);
 
   always_ff @(posedge prescaler_clock or negedge prescaler_clear_n)
     if (!prescaler_clear_n)
@@ -149,9 +150,17 @@ module lobtdc_timer (
     else if (timer_stop)
       timer_acknowledge <= timer_request;
 
+  // Raise the host path's EN_C on the falling edge of CLK after the delay,
+  // so that the conversion logic's input gate passes whole clock pulses
+  always_ff @(negedge host_clock or negedge host_run)
+    if (!host_run)
+      host_enable <= 1'b0;
+    else
+      host_enable <= prescaler[HOST_DELAY_BITS];
+
   // Select the mode's controls
   assign power = TIMER ? timer_power : host_run;
-  assign enable_c = TIMER ? timer_run && !timer_stop : host_run && prescaler[HOST_DELAY_BITS];
+  assign enable_c = TIMER ? timer_run && !timer_stop : host_run && host_enable;
   assign SLEEP = !power;
   assign EN_C = enable_c;
   assign RING_ENABLE = TIMER && timer_run;

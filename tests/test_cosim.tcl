@@ -23,18 +23,22 @@ check cosim_library_built {[file exists $library]} "(run make cosim)"
 if {![file exists $library]} { finish }
 
 # Work out the switch edges of a reading from the count definition, and
-# drive TRIG from them as the front end would. EN rising while CLK is high
-# lets the rest of that high phase through the clock input gate, and the
-# synchronisers take it as their first edge.
+# drive TRIG from them as the front end would. In host mode the timer counts
+# 128 edges of CLK gated by EN, where EN rising while CLK is high counts as
+# the first, and raises EN_C at the falling edge of CLK after the last, so the
+# conversion logic's synchronisers take the next rising edge as their first.
 set first [expr {int(ceil(($enableNs - $clockDelayNs - 0.05) / $clockNs))}]
 set clockHigh [expr {fmod($enableNs - $clockDelayNs, $clockNs) < 15.6}]
-set prechargeEdge [expr {$first + 3 - $clockHigh}]
+set enableEdge [expr {$first + 127 - $clockHigh}]
+set prechargeEdge [expr {$enableEdge + 4}]
 set referenceEdge [expr {$prechargeEdge + 513}]
 set referenceNs [expr {($referenceCount + 0.5) * $clockNs}]
 set thermistorEdge [expr {$referenceEdge + $referenceCount + 133}]
 set thermistorNs [expr {($thermistorCount + 0.5) * $clockNs}]
 set secondPrechargeNs [edge_ns [expr {$referenceEdge + $referenceCount + 4}]]
-set validEdge [expr {$thermistorEdge + $thermistorCount + 3 + 1 + 23 + 16 + 1}]
+# The timer captures CODE_C one edge after the conversion logic's VALID_C
+# rises and raises VALID one edge after that
+set validEdge [expr {$thermistorEdge + $thermistorCount + 3 + 1 + 23 + 16 + 1 + 2}]
 set stopNs [expr {[edge_ns $validEdge] + 500}]
 set trigger [list 0 1.8 \
     [expr {[edge_ns $prechargeEdge] + $senseRiseNs}] 1.8 \
@@ -59,9 +63,10 @@ puts $handle "lobtdc logic through d_cosim
 vclk clk_a 0 pulse(0 1.8 ${clockDelayNs}n 0.1n 0.1n 15.525n ${clockNs}n)
 ven en_a 0 pwl(0 0 [expr {$enableNs - 0.1}]n 0 ${enableNs}n 1.8)
 vtrig trig_a 0 pwl($points)
-ainputs \[clk_a en_a trig_a\] \[clk en trig\] input_bridge
+vlow low_a 0 0
+ainputs \[clk_a en_a trig_a low_a low_a low_a low_a low_a low_a low_a\] \[clk en trig timer interval3 interval2 interval1 interval0 wclk rclk\] input_bridge
 .model input_bridge adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-alogic \[clk en trig\] \[$outputs\] lobtdc_cosim
+alogic \[clk en trig timer interval3 interval2 interval1 interval0 wclk rclk\] \[$outputs sleep ring_enable wake_enable\] lobtdc_cosim
 .model lobtdc_cosim d_cosim simulation=\"$library\"
 aoutputs \[$outputs\] \[$analog\] output_bridge
 .model output_bridge dac_bridge(out_low=0 out_high=1.8 t_rise=0.1n t_fall=0.1n)
