@@ -125,4 +125,24 @@ check schmitt_input_above_level_gives_no_figure {![dict exists $aboveLevel delay
 set noRailAc [measure measure_schmitt_no_rail.sp]
 check schmitt_missing_rail_analysis_gives_no_figure {![dict exists $noRailAc filter_tau_ns] && [near $noRailAc vl_ratio 0.388889 0.000002]}
 
+# Wake-up period, start-up, current and edge, settled period longer and shorter than the first ones
+set known [measure measure_wake_known.sp]
+check wake_known_period {[near $known period_ms 1 0.000001] && [near $known interval_error_pct 2.4 0.0001]}
+check wake_known_startup {[near $known startup_ms 2.31 0.000001]}
+check wake_known_current_and_edge {[near $known current_na 10 0.001] && [near $known edge_ns 8 0.01]}
+check wake_resistor_noise {[near $known poly_noise_ratio 1 0.001]}
+set shorter [measure measure_wake_shorter.sp]
+check wake_shorter_period {[near $shorter period_ms 0.8 0.000001] && [near $shorter interval_error_pct -18.08 0.0001]
+    && [near $shorter startup_ms 3.8 0.000001]}
+set fewEdges [measure measure_wake_few_edges.sp]
+check wake_few_edges_give_no_figure {![dict exists $fewEdges period_ms] && ![dict exists $fewEdges startup_ms]
+    && ![dict exists $fewEdges current_na] && ![dict exists $fewEdges edge_ns]}
+set unsettled [measure measure_wake_ramp_unsettled.sp]
+check wake_edges_on_the_ramp_give_no_figure {![dict exists $unsettled period_ms] && ![dict exists $unsettled startup_ms]}
+set alternating [measure measure_wake_never_settles.sp]
+check wake_no_settled_period_gives_no_startup {[near $alternating period_ms 1.066667 0.000001]
+    && ![dict exists $alternating startup_ms]}
+set silent [measure measure_wake_silent_resistor.sp]
+check wake_silent_resistor {[near $silent poly_noise_ratio 0 0.001]}
+
 finish
