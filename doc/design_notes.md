@@ -191,6 +191,24 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Cell not found by the deck.** The first switch run stopped on an unknown subcircuit lobtdc_switch, because signoff supplies a cell only where the deck includes its file. The deck includes spice/lobtdc_switch.spice, as the front-end decks include theirs.
 
+## Wake-up oscillator
+
+**Mirror ratio by width.** The reference branch's PMOS was first 2 um wide and the charging PMOS 1 um, for a 2:1 mirror. The two widths fall in different model bins, so the ramp got about 2.3 nA instead of 1 nA and the period was 0.40 ms. Every ratio is now made of identical unit devices (PMOS 1/4 um, NMOS 2/2 um).
+
+**Trapezoidal ringing on slow nodes.** With a 1 us maximum step, trapezoidal integration rang on the slow nodes, and the mean current at tt, 1.95 V read 22 nA against 10 nA with gear integration. The wake deck integrates with the gear method.
+
+**Reset released too early.** At ss_cold, 1.4 V the ramp's reset came from the weak NAND, so the ramp was released before the output buffer finished its edge. The ramp kept resetting and OUT never rose. The reset is taken from the buffer's last internal node, so the pulse spans the whole chain.
+
+**Logic PMOS leakage.** Standard pfet_01v8 at L 0.15 um leaks about 22 nA/um at ff, 64 C, which gave 98 nA of quiescent current at 1.95 V. The oscillator's logic PMOS are hvt (about 12 pA/um), and the current there is 11.3 nA.
+
+**Edge not resolved.** A time step spanning the OUT edge made edge_ns read 332 ns, and later 20.3 ns at tt, 64 C, 1.4 V. With trtol=1 and reltol=1e-4 it reads 0.13 to 0.32 ns. Under-resolution only overstates the rise time.
+
+**Edge count rounding.** The edge count computed as a mean times N came out at 10.9999, so only ten of eleven edges were kept, and one period read -34.8 % at tt, -6 C, 1.4 V on the 10 ms ramp. The count is rounded.
+
+**Kick too weak on a slow ramp.** On a 10 ms ramp at tt, -6 C, 1.4 V the armed node floated up to about half of VDD, the start-up kick weakened, and the reference started only at 1.19 V. A 75 fF MIM from armed to ground holds it low.
+
+**Start-up after the 10 ms ramp, three attempts.** wake_startup counts from the start of the supply ramp, and 5 ms into a 10 ms ramp the supply is only 0.7 to 0.98 V, while the oscillator's first regular edge comes at 0.94 to 1.0 V. Without a capacitor on armed the start-up read 7.72 ms at tt. With the 75 fF MIM it reads 6.20 ms at tt, 8.32 ms at ss_cold and 5.80 ms at ff_hot, the committed design. Low-threshold PMOS in the mirrors gave 8.83 ms at tt and 8.48 ms at ff_hot and moved the period by -19 % and -38 %, so they were not kept (``wake`` with `signoff sim`, schematic, and one plain ngspice run for the third). The row stays in signoff/pending with these figures.
+
 ## Series resistance of the discharge path
 
 Extraction is capacitance only, so the metal between the capacitor and the pins is not simulated. Its resistance is taken here by hand from the kit's sheet and via resistances (metal 1 and 2 at 0.125, metal 3 and 4 at 0.047 and metal 5 at 0.0285 Ohm per square; via 4.5, via3 3.41 Ohm a cut) and from the widths and lengths that layout/core.tcl draws. A strap that collects or delivers its current evenly along its length counts as a third of its resistance when it is fed from one end, and a twelfth when it is fed from both.
