@@ -1,12 +1,16 @@
-lobtdc current with enable low, front end and synthesised logic on transistors
+lobtdc current with enable low, front end, both logic macros, switch and oscillators on transistors
 
 .include $ROOT/spice/lobtdc_frontend.spice
+.include $ROOT/spice/lobtdc_switch.spice
+.include $ROOT/spice/lobtdc_ringosc.spice
+.include $ROOT/spice/lobtdc_wakeosc.spice
 .include $ROOT/build/logic/lobtdc_logic.spice
+.include $ROOT/build/logic/lobtdc_timer.spice
 
 .param rntc=100k
 .param tcycle=31.25n
 
-* KLU, because the synthesised logic is about 15,000 transistors
+* KLU, because the synthesised logic is about 17,000 transistors
 .options klu
 
 * supplies ramp in 200 ns with EN held low
@@ -30,14 +34,22 @@ rclk clk_s clk_i 50
 xbuf_clk clk_i 0 0 hub hub clk sky130_fd_sc_hd__clkbuf_4
 ren en_i 0 50
 xbuf_en en_i 0 0 hub hub en sky130_fd_sc_hd__buf_1
-xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
-ctrig_route trig 0 1f ; route from the front end's TRIG pin to the logic's edge buffer, 10 um of metal 2
+rtimer timer_i 0 50
+xbuf_timer timer_i 0 0 hub hub timer sky130_fd_sc_hd__buf_1
 
-* synthesised logic and its output buffers
-xlogic clk en trig_o pre_l pd_ntc_l pd_ref_l code0 code1 code2 code3 code4 code5 code6 code7 valid vdd 0 lobtdc_logic
-xbuf_pre pre_l 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
-xbuf_pd_ntc pd_ntc_l 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_4
-xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
+* always-on timer with its isolation and switch drivers, INTERVAL at ground
+xtimer clk en sleep timer 0 0 0 0 wclk rclk pre_b_c pd_ntc_c pd_ref_c
++ code_c0 code_c1 code_c2 code_c3 code_c4 code_c5 code_c6 code_c7 valid_c wake_enable ring_enable en_c clk_c
++ pre_b pd_ntc pd_ref code0 code1 code2 code3 code4 code5 code6 code7 valid vdd 0 lobtdc_timer
+xwake vdd 0 wake_enable wclk lobtdc_wakeosc
+
+* conversion logic, its TRIG buffer and the ring oscillator behind the switch
+xswitch vdd vdds sleep 0 lobtdc_switch
+xring vdds 0 ring_enable rclk lobtdc_ringosc
+xbuf_trig trig 0 0 vdds vdds trig_o sky130_fd_sc_hd__buf_2
+ctrig_route trig 0 1f ; route from the front end's TRIG pin to the logic's edge buffer, 10 um of metal 2
+xlogic clk_c en_c trig_o pre_b_c pd_ntc_c pd_ref_c code_c0 code_c1 code_c2 code_c3 code_c4 code_c5 code_c6 code_c7
++ valid_c vdds 0 lobtdc_logic
 
 .save i(vdda_src) i(vdd_src) v(sense) v(pd_ref) v(valid)
 

@@ -151,6 +151,10 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Counts read after the power-down.** With both macros in the logic bench, the first timer-mode cases read the conversion logic's counts as 0, because the timer clears and switches off the conversion logic four ring cycles after the capture, before the bench looked. The bench now keeps the counts as VALID_C rises, in host mode as well (``logic`` with `signoff sim`).
 
+**EN_C raised with the clock edge.** The timer first raised EN_C on the rising edge of CLK that ended the host delay, so in Verilator EN_C and the gated clock rose in the same evaluation, the conversion logic took that edge as a clock edge of its own, and PRE_B fell for two cycles as EN_C rose (``test_cosim``). In silicon the conversion logic's input gate would pass a pulse cut short by the timer's clock-to-output delay. EN_C now rises on the falling edge of CLK after the delay, so the gate passes whole pulses.
+
+**CODE not cleared in the cosim model.** With both macros behind one wrapper, CODE read 0x00 before the first reading, because Verilator starts every flop at 0 and the timer's shared clear was low from the start, so its clear to 0x80 never saw an edge. The wrapper walks both macros through their clears over the first three input events, with EN low, then high, then following its pin (``test_cosim``).
+
 **String case in Icarus.** Icarus 13 mis-ran a case statement on strings in the logic bench, printed "VVP ERROR" and carried on. The bench uses if chains, and ``bench/logic.tcl`` treats any simulator error line as a broken run.
 
 **Threshold table as a ROM.** The stock flow's synthesis read the generated threshold table as a ROM and stopped at its memory limit. SYNTH_MEMORY_MAX_BITS is raised to 8192, and the table is mapped to gates.
