@@ -195,6 +195,16 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Cell not found by the deck.** The first switch run stopped on an unknown subcircuit lobtdc_switch, because signoff supplies a cell only where the deck includes its file. The deck includes spice/lobtdc_switch.spice, as the front-end decks include theirs.
 
+## Ring oscillator
+
+**Low-threshold PMOS below its length range.** A low-Vt PMOS at L 0.15 um stopped ngspice with no valid model name, because the kit's pfet_01v8_lvt starts at L 0.35 um. The inverter PMOS are 0.35 um long.
+
+**Supply not passed into the control section.** ``{vdd}`` inside ``.control`` is not substituted, so every measure of the first ring deck failed. The deck passes it with ``.csparam``.
+
+**Frequency barely followed the charge current.** Raising the charge current by 12 % gave only 3.5 % more frequency, because the wide low-Vt inverter PMOS loaded the trip node and its fall on the quarter-current sink took about 3.5 ns of each stage. Halving that PMOS to 0.42 um gave 12 % more frequency and cut the current at tt from 17.4 to 13.1 uA. A feedback NMOS on the trip node fought the trip PMOS at each reset (about 23 MHz, twice the current), and a longer inverter NMOS cost 20 % of frequency for 1.3 uA, so neither was kept.
+
+**Period scatter from the charge tolerance.** The period scattered by up to 6 % from cycle to cycle under trapezoidal integration and 0.4 % under gear, and the settling figure was wrong by up to 1.4 %, because ngspice's default charge tolerance of 10 fC is larger than a stage's charge of about 7 fC. The ring deck uses gear with chgtol=1e-16, where the period repeats within about 0.03 % and agrees with a 20 ps trapezoidal reference within 0.1 % (``ring`` with `signoff sim`, schematic). A 50 ps step cap cost about 170 s a run and was dropped for the error control.
+
 ## Wake-up oscillator
 
 **Mirror ratio by width.** The reference branch's PMOS was first 2 um wide and the charging PMOS 1 um, for a 2:1 mirror. The two widths fall in different model bins, so the ramp got about 2.3 nA instead of 1 nA and the period was 0.40 ms. Every ratio is now made of identical unit devices (PMOS 1/4 um, NMOS 2/2 um).
