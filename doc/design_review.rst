@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - Nothing timed the logic where it is slowest. At the kit's ss_n40C_1v35 Liberty the routed logic missed 32 MHz by 14.8 ns on its CODE path, and a plain ring oscillator spans 5.7:1 over the corners.
      - serious
      - The flow times the logic at ss_n40C_1v35 and ff_n40C_1v95 at 64 MHz with the divider and search as two-cycle paths, and a locked row holds the ring oscillator between 25 and 64 MHz.
-     - ``flow`` bench: setup and hold slack at ss_n40C_1v35 and ff_n40C_1v95 at 64 MHz with a 5 % derate (``test_flow``: multicycle_counts and its error cases). The ring oscillator's row waits for timer mode.
+     - ``flow`` bench: setup and hold slack at ss_n40C_1v35 and ff_n40C_1v95 at 64 MHz with a 5 % derate (``test_flow``: multicycle_counts and its error cases); ``ring`` bench, ring_frequency row at every corner.
    * - F3
      - The switch's budgets conflicted: 20 mV of drop needs about 42 um of hvt PMOS, whose in-rush at ff is 9.3 mA against 5 mA, and a plain pfet_01v8 at minimum length leaks 14 nA/um at ff, 64 C.
      - minor
@@ -221,12 +221,12 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The passives alone move the wake-up period by +32 % and -26 %, which used up a 30 % budget.
      - minor
      - The nominal period is centred about 3 % short, the active parts get 8 %, and the locked row is 40 %.
-     - Later work (timer mode): wake_interval row. Not covered yet.
+     - ``wake`` bench at every corner, supply and temperature end (wake_interval row; its stretch row is missed at ss_cold and ff_hot, as planned), and the planted fault wake_mirror_width_slip, which fails it.
    * - F5
      - At 20 MHz and ff_hot the counts give 0.53 C of transfer error, past the 0.5 C stretch.
      - minor
      - The ring oscillator runs at 25 MHz or more, and the model bench takes the worse transfer error of 32 MHz and the ring's measured frequency.
-     - Later work (timer mode): ring_frequency row, model bench. Not covered yet.
+     - ``ring`` bench at every corner, supply and temperature end (ring_frequency row). Later work: the model bench's transfer error at the ring's frequency. Not covered yet.
    * - F6
      - The always-on macro needs about 52 flops, not 40, so the sleep figure from the Liberty's leakage would be about 225 nA.
      - minor
@@ -236,7 +236,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The plan said the switch brings the enable-low current near 20 nA at the fast corner, but the always-on macro alone leaks about 50 nA there.
      - minor
      - The host-mode stretch row is expected to be met at tt and missed at ff.
-     - Later work (timer mode): idle row. Not covered yet.
+     - ``idle`` bench at 64 C at every corner, with both macros as kit cells, the conversion logic behind the switch, and both oscillators.
    * - F8
      - A sleep deck that passes through a reading with the logic as kit-cell transistors takes 80 to 150 minutes.
      - minor
@@ -246,4 +246,4 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - At 256 Hz no settled period can end within 5 ms at ss_cold, and the start-up row covered supply ramps only.
      - minor
      - 1024 Hz, and the start-up row also runs ENABLE rising on a settled supply.
-     - Later work (timer mode): wake_startup row at its three cases. Not covered yet.
+     - ``wake`` bench, wake_startup row at its three cases. It is missed after the 10 ms ramp and listed in signoff/pending.
