@@ -54,12 +54,12 @@ let tlimit = ttimer + 130 * 1.4m + 200u
 
 * Let the step grow through the quiet interval; the ring oscillator's own
 * edges hold it short through the reading. Stop as VALID rises, then run
-* 100 ns more, where CODE is read.
+* 200 ns more, past the time where CODE is read.
 stop when v(valid) > $&half
 tran 10n $&tlimit 0 5u
 let tlast = time[length(time) - 1]
 if tlast lt tlimit
-  let tread = tlast + 100n
+  let tread = tlast + 200n
   delete all
   stop when time > $&tread
   resume

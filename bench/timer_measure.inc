@@ -17,10 +17,10 @@ while bit < 8
   let bit = bit + 1
 end
 
-* read CODE 100 ns after VALID rises, more than a cycle of the slowest ring
+* read CODE 50 ns after VALID rises, more than a cycle of the slowest ring
 * oscillator. A find past the end of the run would fail and keep the last
 * bit's value, so such a run gives no figure.
-let t_code = t_val + 100n
+let t_code = t_val + 50n
 let t_end = time[length(time) - 1]
 let code = 0
 let bit = 0
