@@ -231,7 +231,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The always-on macro needs about 52 flops, not 40, so the sleep figure from the Liberty's leakage would be about 225 nA.
      - minor
      - Leakage budgeted from the transistors (about 50 nA at ff, 64 C), and the host delay counter shares the prescaler's low bits.
-     - The always-on macro synthesises to 40 flops and one latch (``make synth``, build/logic/lobtdc_timer.spice). Later work: sleep rows on its transistors. Not covered yet.
+     - The always-on macro synthesises to 218 kit cells with 42 flops and one latch (``make synth``, build/logic/lobtdc_timer.spice). Later work: sleep rows on its transistors. Not covered yet.
    * - F7
      - The plan said the switch brings the enable-low current near 20 nA at the fast corner, but the always-on macro alone leaks about 50 nA there.
      - minor

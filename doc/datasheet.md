@@ -2,7 +2,7 @@
 
 lobtdc measures an external NTC thermistor (100 kOhm at 25 C, B = 4250 K) and returns its temperature as an 8-bit two's-complement code of 0.5 C per LSB, CODE = 2T - 60, from -6 to 64 C within 1 C. The thermistor and an external 100 kOhm reference resistor discharge an on-chip 300 pF MIM capacitor in turn, a Schmitt trigger ends each discharge at a fixed fraction of the supply, and the logic counts both discharges at 32 MHz. The ratio of the two counts depends only on the ratio of the two resistors, because the capacitor, the trip level and the clock are common to both discharges. Every rising edge of EN takes one reading with its own reference discharge, so the IP needs no trim and stores no calibration.
 
-The IP is one analog front end of four cells, drawn by a script from the kit's device generators, and one block of synthesised logic on sky130_fd_sc_hd. It runs from one supply of 1.4 to 1.95 V.
+The IP is one analog front end of four cells, drawn by a script from the kit's device generators as one cell, and two macros of synthesised logic on sky130_fd_sc_hd: the always-on timer and the conversion logic, which a staged header switches off while EN is low. It runs from one supply of 1.4 to 1.95 V. A timer mode, with a wake-up oscillator and a ring oscillator on the chip, is being built; its blocks are described below, and it is not yet signed off as a whole.
 
 ## Block diagram
 
@@ -29,6 +29,10 @@ The IP is one analog front end of four cells, drawn by a script from the kit's d
 | lobtdc_pulldown | two matched NMOS switches (nfet_01v8, W 276 um, L 0.26 um each) in one interdigitated row, which ground the far end of the thermistor (NTC) or of the reference resistor (REF) |
 | lobtdc_schmitt | six-transistor inverting Schmitt trigger on an RC-filtered supply, SENSE in, TRIG out |
 | lobtdc_logic | clock input gate on EN, a kit clock gate for each register group, synchronisers, sequencer, 16-bit counter (also the precharge timer), radix-4 divider and threshold table |
+| lobtdc_timer | always-on logic: CLK input gate on EN, 22-bit prescaler, power sequencer and clock select, CODE and VALID registers, kit isolation cells and the drivers of the front end's switches |
+| lobtdc_switch | staged PMOS header from VDD to the conversion logic's supply VDDS, a 24 um weak header first and a 140 um main one once VDDS is near VDD, both at L 0.5 um |
+| lobtdc_wakeosc | wake-up oscillator near 1024 Hz for timer mode: nA current reference on res_high_po and a MIM ramp, period about 2 R C |
+| lobtdc_ringosc | ring oscillator of three current-starved stages for timer mode, 25 to 64 MHz at every corner |
 
 ## Ports
 
@@ -39,6 +43,8 @@ The IP is one analog front end of four cells, drawn by a script from the kit's d
 | VSS | ground | |
 | CLK | input | 32 MHz clock |
 | EN | input | a rising edge starts one reading; low clears every flop asynchronously, stops the logic's clock and grounds SENSE through the reference resistor |
+| TIMER | input | low: host mode, one reading per rising edge of EN. High: timer mode, which is built block by block and not yet signed off as a whole; tie TIMER low for host mode |
+| INTERVAL[3:0] | input | timer mode: one reading every 2^INTERVAL x 125 ms nominal; tie low in host mode |
 | SENSE | analog | capacitor node and near end of both external resistors; at most 5 pF outside the IP |
 | NTC | analog | far end of the thermistor; at most 5 pF outside the IP |
 | REF | analog | far end of the 100 kOhm 0.1 % reference resistor; at most 5 pF outside the IP |
@@ -53,14 +59,15 @@ While EN is low, the reference pull-down holds SENSE and both pins at 0 V, CODE 
 
 | Step | Switches | Length | At 32 MHz, thermistor at 20 C |
 |---|---|---|---|
-| EN synchronised | as with EN low | 2 cycles | 0.06 us |
+| power-up | the header raises VDDS, and EN_C follows EN | 128 cycles, counted on the timer's prescaler | 4.0 us |
+| EN_C synchronised | as with EN low | 2 cycles | 0.06 us |
 | precharge | PRE_B low, both pull-downs off, one idle cycle before and after | 512 cycles | 16.1 us |
 | reference discharge | PD_REF on, count until the synchronised TRIG rises | N_ref | 32 us |
 | precharge | as above | 128 cycles | 4.1 us |
 | thermistor discharge | PD_NTC on, count | N_ntc | 41 us |
 | divide | Q = (2 N_ntc + 1) 2^14 / (2 N_ref + 1), two quotient bits a step, two cycles a step | 23 cycles | 0.7 us |
 | look up | binary search of 254 thresholds, two cycles a step, CODE takes its value on the last step | 16 cycles | 0.5 us |
-| publish | VALID rises | 1 cycle | 0.03 us |
+| publish | the timer loads CODE, and VALID rises one cycle later | 2 cycles | 0.06 us |
 | done | front end back to the EN-low state, CODE held, VALID high | until EN falls | |
 
 A count N is floor(t / Tclk), with t from the clock edge that turns the pull-down on to the rise of TRIG, less the two cycles of the TRIG synchroniser. The factors 2N + 1 centre the quantisation. Read CODE on or after the rising edge of VALID. It stays valid until you drop EN. To take another reading, drop EN for at least two CLK cycles and raise it again.
@@ -82,12 +89,12 @@ The figures below come from the CI run named after the tables. Typical is the tt
 |---|---|---|---|---|---|---|
 | Supply VDDA = VDD | | 1.4 | 1.8 | 1.95 | V | operating range |
 | Code error | thermistor at 20 C | 0 | 0 | 0 | LSB | ``conv``, extracted front end, logic in Verilator |
-| Enable to first valid code | thermistor at 20 C | 87.8 | 93.0 | 93.0 | us | ``conv``, extracted front end |
-| Front-end energy per reading | 1.8 V, thermistor at 20 C | | 3.69 | | nJ | ``conv``, extracted front end |
+| Enable to first valid code | thermistor at 20 C | 91.9 | 97.1 | 97.1 | us | ``conv``, extracted front end |
+| Front-end energy per reading | 1.8 V, thermistor at 20 C | | 3.70 | | nJ | ``conv``, extracted front end |
 | Logic energy per reading | 1.8 V, thermistor at 20 C | | 5.72 | | nJ | ``flow``, routed netlist, typical Liberty |
 | Ratio error, worst over supply and thermistor | 1.4 to 1.95 V, thermistor -6, 20, 64 C | 0.161 | 0.193 | 0.265 | % | ``ratio``, extracted front end |
 | Rms jitter of the crossing | thermistor at 64 C (estimate) | 0.029 | 0.032 | 0.047 | % of the discharge | ``jitter``, extracted front end |
-| Current with EN low | 64 C, CLK running | 10.9 | 19.8 | 54.8 | nA | ``idle``, extracted front end and the logic's kit cells |
+| Current with EN low | 64 C, CLK running | 3.5 | 7.7 | 22.8 | nA | ``idle``, extracted front end, both macros as kit cells, the switch and both oscillators |
 | Transfer error | -6 to 64 C, raw CODE | 0.30 | 0.30 | 0.35 | C | ``model`` with the RTL |
 | Transfer error, offset fitted (information) | -6 to 64 C | 0.275 | 0.275 | 0.30 | C | ``model`` with the RTL |
 
@@ -103,11 +110,11 @@ The ``model`` bench measures four parameters of the front end on the extracted f
 | Reference discharge, model against transistors | -0.0110 | -0.0108 | -0.0103 | % | ``model`` |
 | Ratio error at thermistor 64 C, model less transistors | -0.017 | -0.002 | -0.029 | percentage points | ``model`` |
 
-All figures in both tables come from one run of `bash .ci/run` in a clean clone of commit d9baae8 on 2026-12-25 (`signoff run signoff/lobtdc.toml`). The ratio figure is the worst of nine points at each corner (supply 1.4, 1.8 and 1.95 V, thermistor at -6, 20 and 64 C), and 10 mismatch samples at tt with the thermistor at 64 C give at most 0.110 %. The jitter figure is an estimate from a noise analysis at the untripped point just above VL, divided by the slope of the 64 C discharge.
+All figures in both tables come from one run of `bash .ci/run` in a clean clone of commit da39f07 on 2026-12-25 (`signoff run signoff/lobtdc.toml`), except the current with EN low at tt, whose CI run was stopped out of memory and which comes from `signoff sim` of the idle bench at tt alone. The ratio figure is the worst of nine points at each corner (supply 1.4, 1.8 and 1.95 V, thermistor at -6, 20 and 64 C), and 10 mismatch samples at tt with the thermistor at 64 C give at most 0.110 %. The jitter figure is an estimate from a noise analysis at the untripped point just above VL, divided by the slope of the 64 C discharge.
 
 ### Energy
 
-A reading at 20 C and 1.8 V draws 3.69 nJ from VDDA in the front end and 5.72 nJ from VDD in the logic. Of the front end's share, the two precharges of the capacitor take about 1.7 nJ and the trigger's crowbar current most of the rest (0.76 nJ in one reference discharge, ``schmitt`` deck at tt on the extracted front end, run with `signoff sim`). Each register group of the logic has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen, so a host that leaves EN high after VALID costs no clock power. Of the logic's share, the clock gates and the clock tree take 3.62 nJ and the counter 1.37 nJ, and the rest is below 0.5 nJ a group (``flow``, OpenSTA's instance power report). The logic's clock stops at its input gate while EN is low.
+A reading at 20 C and 1.8 V draws 3.70 nJ from VDDA in the front end and 5.72 nJ from VDD in the conversion logic, whose figure comes from its routed netlist; the always-on timer's share is not measured yet. Of the front end's share, the two precharges of the capacitor take about 1.7 nJ and the trigger's crowbar current most of the rest (0.76 nJ in one reference discharge, ``schmitt`` deck at tt on the extracted front end, run with `signoff sim`). Each register group of the logic has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen, so a host that leaves EN high after VALID costs no clock power. Of the logic's share, the clock gates and the clock tree take 3.62 nJ and the counter 1.37 nJ, and the rest is below 0.5 nJ a group (``flow``, OpenSTA's instance power report). The logic's clock stops at its input gate while EN is low.
 
 ### Transfer curve
 
@@ -121,7 +128,7 @@ The ratio of the two discharge times against the ratio of the resistors, on the 
 
 ## Logic
 
-The logic is synthesised onto sky130_fd_sc_hd and taken through the stock OpenROAD flow. It is timed at the kit's ss_n40C_1v35 and ff_n40C_1v95 Liberty corners, which cover the IP's 1.4 V and -6 C, with a 5 % derate and a 64 MHz clock. The counting path (synchronisers, counter and stop) is timed at the full rate; the divider and the search take two cycles a step and are two-cycle paths in the SDC. Each register group has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen.
+The conversion logic is synthesised onto sky130_fd_sc_hd and taken through the stock OpenROAD flow. The always-on timer is synthesised to kit cells for the transistor-level decks and has no flow of its own yet. It is timed at the kit's ss_n40C_1v35 and ff_n40C_1v95 Liberty corners, which cover the IP's 1.4 V and -6 C, with a 5 % derate and a 64 MHz clock. The counting path (synchronisers, counter and stop) is timed at the full rate; the divider and the search take two cycles a step and are two-cycle paths in the SDC. Each register group has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -131,6 +138,23 @@ The logic is synthesised onto sky130_fd_sc_hd and taken through the stock OpenRO
 | Worst setup slack, both corners, 64 MHz | 1.61 ns (slow corner, from the counter into the divider's clock gate, a full-rate path) | ``flow`` |
 | Worst hold slack, both corners, 64 MHz | 0.092 ns (fast corner, CODE[3] to its output) | ``flow`` |
 | Routed TRIG net against the benches' load on TRIG | 2.13 fF routed (0.32 fF of it wire) against 2.73 fF in the benches | ``flow`` |
+
+## Timer-mode blocks
+
+Timer mode is built block by block and is not yet signed off as a whole. The figures below come from the CI run named above (``wake`` and ``ring``, schematic) and from `signoff sim` of the switch deck (schematic), which no row judges, so CI does not run it.
+
+| Block | Figure | tt | ss_cold | ff_hot | Budget or row |
+|---|---|---|---|---|---|
+| lobtdc_wakeosc | interval against 125 ms, 1.4 and 1.95 V, -6 and 64 C | -4.5 to -0.3 % | +17.2 to +22.2 % | -25.0 to -21.7 % | within 40 % (stretch 10 %) |
+| lobtdc_wakeosc | start-up from a settled supply, after a 10 us and a 10 ms ramp | 0.91, 1.85, 6.20 ms | 1.15, 1.14, 8.32 ms | 1.47, 1.46, 5.80 ms | at most 5 ms |
+| lobtdc_wakeosc | supply current at the corner | 7.9 nA | 5.9 nA | 11.3 nA | 15 nA at tt, 40 nA at ff, 64 C |
+| lobtdc_ringosc | frequency, 1.4 and 1.95 V, -6 and 64 C | 38.7 to 41.8 MHz | 31.2 to 34.5 MHz | 47.1 to 49.9 MHz | 25 to 64 MHz |
+| lobtdc_ringosc | supply current, 1.4 to 1.95 V | 5.6 to 12.5 uA | 4.1 to 9.4 uA | 7.7 to 17.0 uA | 20 uA at tt |
+| lobtdc_switch | drop at 0.1 mA | 5.9 mV | 12.2 mV | 5.1 mV | 20 mV at ss_cold |
+| lobtdc_switch | off leakage | 0.03 nA | 0.001 nA | 0.08 nA | 2 nA at ff, 64 C |
+| lobtdc_switch | VDDS within 2 % of VDD after SLEEP falls, peak in-rush | 0.35 us, 1.5 mA | 0.95 us, 0.8 mA | 0.29 us, 1.5 mA | 2 us, 5 mA |
+
+The wake-up oscillator's start-up after a 10 ms supply ramp is counted from the ramp's start, and its first regular edge comes at 0.94 to 1.0 V of supply, 5 to 7 ms into the ramp, so that case misses the 5 ms row. The always-on timer synthesises to 218 kit cells with 42 flops and one latch. A whole-circuit reading in timer mode (bench/timer.sp) ran once at tt with `signoff sim`: the reading started 122.4 ms after TIMER rose and VALID rose 88.5 us later, but the run gave no code, because the deck read CODE past the end of its run, which it no longer does. The run takes about 16 CPU minutes on the transistor ring oscillator, and the deck is not yet in CI.
 
 ## Layout
 
@@ -196,6 +220,6 @@ In the CI run named above, signoff/lobtdc_core.toml ended with SIGNOFF PASS and 
 | Current with EN low at 64 C (stretch row) | 54.8 nA at ff_hot and 10.9 nA at ss_cold against 20 nA, and 19.8 nA at tt, where the row is met. CLK stops at the logic's input gate, and what remains is the logic's leakage. Switching off the logic's supply while EN is low, as timer mode's power switch will, is the way to 20 nA at ff_hot. The row is a stretch row and gates nothing. |
 | Trigger trip level at the skewed corner | VL/VDD reached 0.470 at fs, 1.4 V, -6 C (``make crossings`` on the four cells extracted one by one, before the front end was drawn as one cell), above the block budget of 0.45. No row is missed there, because a higher VL only shortens both discharges. |
 | Row labels of the sign-off table | signoff's table labels the rows of lobtdc.toml "met on the schematic", although every run simulates the extracted front end. This is a fault of the sign-off command's report, listed as a tool item. |
-| Timer mode | The locked timer-mode rows, their benches and the new cells are not built yet. The always-on macro lobtdc_timer exists in RTL and passes its Icarus test, but is not in the circuit. |
+| Timer mode | The wake-up oscillator, the ring oscillator, the switch and the always-on timer are built and checked block by block (Timer-mode blocks). The timer-mode code and sleep-current rows have no bench in CI yet, and the wake-up start-up misses 5 ms after a 10 ms supply ramp (8.32 ms at ss_cold). |
 
 The trigger also misses its own block budgets for delay (5 ns), crowbar current and trip shift at most corners and crossings. These budgets feed the ratio row, which holds at every corner, supply and thermistor temperature.

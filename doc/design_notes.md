@@ -179,6 +179,8 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Clears not seen from initialised inputs.** In Icarus the timer testbench first started TIMER and EN at 0 by initialisation, which gives no falling edge, so the flops with asynchronous clears stayed at X and every output was unknown. The testbench now starts both at X and drops them 1 ns later, as a supply ramp with both inputs held low does.
 
+**Idle run stopped at its time limit.** With both macros on transistors, the conversion logic behind the switch and both oscillators, an idle run took 13 minutes at tt on its own, and in the clean-clone CI run the tt run was stopped at signoff's default time limit, so the stretch row had no figure there. The idle bench may now take 30 minutes a run.
+
 ## Block decks
 
 **A missing analysis read another's vectors.** When the trigger and precharge decks' arithmetic moved into measure includes, a precharge run with the operating point alone printed cap_pf = 0, because a vector of the same name was found in another plot. Each include now opens an empty plot first and names the plot of each analysis, so a missing analysis gives no figure.
