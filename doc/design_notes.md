@@ -179,7 +179,7 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Clears not seen from initialised inputs.** In Icarus the timer testbench first started TIMER and EN at 0 by initialisation, which gives no falling edge, so the flops with asynchronous clears stayed at X and every output was unknown. The testbench now starts both at X and drops them 1 ns later, as a supply ramp with both inputs held low does.
 
-**Idle run stopped at its time limit.** With both macros on transistors, the conversion logic behind the switch and both oscillators, an idle run took 13 minutes at tt on its own, and in the clean-clone CI run the tt run was stopped at signoff's default time limit, so the stretch row had no figure there. The idle bench may now take 30 minutes a run.
+**Idle run stopped out of memory.** With both macros on transistors, the conversion logic behind the switch and both oscillators, an idle run takes 13 minutes at tt on its own. In the clean-clone CI runs the run at tt ended with exit code -9 and the stretch row had no figure there. That was first read as signoff's time limit, and the bench was given 30 minutes a run, which did not help: the kernel's log shows its out-of-memory killer stopping an ngspice run that held 7.8 GB, while the three idle runs ran at once beside the other benches on the machine's 23 GiB. The run's memory is not cut yet, and signoff/pending lists it.
 
 ## Block decks
 
