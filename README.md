@@ -53,7 +53,7 @@ Figures come from `bash .ci/run` in a clean clone of commit da39f07 on 2026-12-2
 | Ring oscillator frequency, 1.4 and 1.95 V, -6 and 64 C | 25 to 64 MHz | 31.2 to 49.9 MHz | ss_cold, 1.4 V and ff_hot, 1.95 V, -6 C | ring, schematic |
 | Timer-mode code, sleep current | | not built yet | | listed in signoff/pending |
 
-The energy of one reading at 20 C and 1.8 V splits into 3.69 nJ drawn by the front end from VDDA (``conv`` at tt, extracted front end) and 5.72 nJ drawn by the conversion logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, 99.97 % of the pins annotated). Each register group has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen. Of the logic's share, the clock gates and the clock tree take 3.62 nJ, the counter 1.37 nJ, the synchronisers 0.49 nJ, the sequencer 0.11 nJ, the search and the table 0.08 nJ, the divider 0.06 nJ and the CODE registers 0.001 nJ (the same run, split by OpenSTA's instance power report).
+The energy of one reading at 20 C and 1.8 V splits into 3.70 nJ drawn by the front end from VDDA (``conv`` at tt, extracted front end) and 5.72 nJ drawn by the conversion logic from VDD (``flow`` bench: a gate-level Icarus run of the routed netlist around the model, read by OpenSTA with the routed parasitics and the typical Liberty, 99.97 % of the pins annotated). Each register group has its own kit clock gate, enabled only in its own steps, and every clock stops once VALID has risen. Of the logic's share, the clock gates and the clock tree take 3.62 nJ, the counter 1.37 nJ, the synchronisers 0.49 nJ, the sequencer 0.11 nJ, the search and the table 0.08 nJ, the divider 0.06 nJ and the CODE registers 0.001 nJ (the same run, split by OpenSTA's instance power report).
 
 The routed logic is timed at the kit's ss_n40C_1v35 and ff_n40C_1v95 Liberty corners, which cover the IP's 1.4 V and -6 C, with a 64 MHz clock on CLK (0.2 ns setup and 0.05 ns hold uncertainty), a derate of 0.95 early and 1.05 late on cells and nets, every input driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. Outputs have 4.0 ns of external delay for setup and -0.5 ns for hold, counted from the mean clock arrival at the registers. EN and TRIG are asynchronous and enter two-flop synchronisers, so they have a 5 ns bound on their wire and buffer delay and no hold check. The counting path (synchronisers, counter and stop) is timed at the full rate. The divider and the search take two cycles a step, so their paths are two-cycle paths in the SDC, and the RTL holds their inputs for both cycles. The flow fails on any unconstrained endpoint. TRIG enters through one fixed sky130_fd_sc_hd__buf_2 at the macro's west edge. The flow prints the routed TRIG net's capacitance (2.13 fF) beside the load that the benches put on TRIG (2.73 fF, a buf_2 input and a 1 fF route from the front end's pin) and fails if the benches' load is the smaller.
 

@@ -212,13 +212,14 @@ No block is a feedback amplifier or self-biased, so no stability or start-up row
 
 ## Open items
 
-In the CI run named above, signoff/lobtdc_core.toml ended with SIGNOFF PASS and signoff/lobtdc.toml with SIGNOFF OPEN, because the locked timer-mode rows have no bench yet. Only SIGNOFF PASS is signed off. The items below are open. Each is listed in signoff/pending, which CI prints.
+In the CI run named above, signoff/lobtdc_core.toml ended with SIGNOFF PASS and signoff/lobtdc.toml with SIGNOFF OPEN, because the timer-mode code and sleep-current rows have no bench in CI yet and the wake-up start-up after a 10 ms ramp is missed, all listed in signoff/pending. Only SIGNOFF PASS is signed off. The items below are open. Each is listed in signoff/pending, which CI prints.
 
 | Item | Status |
 |---|---|
 | Ratio margin at the drawn-core corner | The ratio row reads 0.299 % against 0.3 % at ss_rc_low_cold, 1.4 V, thermistor 64 C (``ratio`` in signoff/lobtdc_core.toml, extracted front end, capacitance only). The metal resistance of the discharge path, which that extraction leaves out, adds about 0.007 % there by hand calculation, so the point would read about 0.306 %. The trigger's output load (7.3 fF of wiring in the front end) is the first place to win this margin back. |
-| Current with EN low at 64 C (stretch row) | 54.8 nA at ff_hot and 10.9 nA at ss_cold against 20 nA, and 19.8 nA at tt, where the row is met. CLK stops at the logic's input gate, and what remains is the logic's leakage. Switching off the logic's supply while EN is low, as timer mode's power switch will, is the way to 20 nA at ff_hot. The row is a stretch row and gates nothing. |
+| Current with EN low at 64 C (stretch row) | 22.8 nA at ff_hot against 20 nA, 3.5 nA at ss_cold and 7.7 nA at tt (``signoff sim`` of idle at tt alone, because the CI run at tt was stopped out of memory). CLK stops at the timer's input gate and the header switches the conversion logic off, so what remains is the front end's, the always-on timer's and the header's leakage. The row is a stretch row and gates nothing. |
 | Trigger trip level at the skewed corner | VL/VDD reached 0.470 at fs, 1.4 V, -6 C (``make crossings`` on the four cells extracted one by one, before the front end was drawn as one cell), above the block budget of 0.45. No row is missed there, because a higher VL only shortens both discharges. |
+| Idle run at tt in CI | The kernel's out-of-memory killer stopped the idle run at tt, which held 7.8 GB, while the three idle runs ran at once beside the other benches, so CI has no figure there. |
 | Row labels of the sign-off table | signoff's table labels the rows of lobtdc.toml "met on the schematic", although every run simulates the extracted front end. This is a fault of the sign-off command's report, listed as a tool item. |
 | Timer mode | The wake-up oscillator, the ring oscillator, the switch and the always-on timer are built and checked block by block (Timer-mode blocks). The timer-mode code and sleep-current rows have no bench in CI yet, and the wake-up start-up misses 5 ms after a 10 ms supply ramp (8.32 ms at ss_cold). |
 
