@@ -57,7 +57,7 @@ The energy of one reading at 20 C and 1.8 V splits into 3.70 nJ drawn by the fro
 
 The routed logic is timed at the kit's ss_n40C_1v35 and ff_n40C_1v95 Liberty corners, which cover the IP's 1.4 V and -6 C, with a 64 MHz clock on CLK (0.2 ns setup and 0.05 ns hold uncertainty), a derate of 0.95 early and 1.05 late on cells and nets, every input driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. Outputs have 4.0 ns of external delay for setup and -0.5 ns for hold, counted from the mean clock arrival at the registers. EN and TRIG are asynchronous and enter two-flop synchronisers, so they have a 5 ns bound on their wire and buffer delay and no hold check. The counting path (synchronisers, counter and stop) is timed at the full rate. The divider and the search take two cycles a step, so their paths are two-cycle paths in the SDC, and the RTL holds their inputs for both cycles. The flow fails on any unconstrained endpoint. TRIG enters through one fixed sky130_fd_sc_hd__buf_2 at the macro's west edge. The flow prints the routed TRIG net's capacitance (2.13 fF) beside the load that the benches put on TRIG (2.73 fF, a buf_2 input and a 1 fF route from the front end's pin) and fails if the benches' load is the smaller.
 
-The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V, thermistor at 64 C), because the trigger's delay adds to both discharge times and does not cancel. At the drawn-core corner ss_rc_low_cold the ratio row reads 0.299 % against 0.3 %. The extraction is capacitance only, and the metal resistance of the discharge path, about 1.6 Ohm by hand calculation, would add about 0.007 % there (doc/design_notes.md, Series resistance of the discharge path), so that point is listed in signoff/pending as an open margin. While EN is low, CLK stops at the timer's input gate and the staged header switches the conversion logic's supply off, so the current with EN low is the front end's leakage, the always-on timer's and the header's: 6.6 nA in the front end and 16.2 nA from VDD at ff_hot (1.1 nA and 6.5 nA at tt in `signoff sim`), against 54.8 nA at ff_hot with the conversion logic powered. The stretch row is missed at ff_hot by the always-on macro's leakage, as the timer-mode plan expected.
+The ratio is worst where the discharges are shortest and the trigger is slowest (ss, 1.4 V, thermistor at 64 C), because the trigger's delay adds to both discharge times and does not cancel. At the drawn-core corner ss_rc_low_cold the ratio row reads 0.299 % against 0.3 %. The extraction is capacitance only, and the metal resistance of the discharge path, about 1.6 Ohm by hand calculation, would add about 0.007 % there (doc/design_notes.md, Series resistance of the discharge path), so that point is listed in signoff/pending as an open margin. While EN is low, CLK stops at the timer's input gate and the staged header switches the conversion logic's supply off, so the current with EN low is the front end's leakage, the always-on timer's and the header's: 6.6 nA in the front end and 16.2 nA from VDD at ff_hot (1.1 nA and 6.5 nA at tt in `signoff sim`), against 54.8 nA at ff_hot with the conversion logic powered. The stretch row is missed at ff_hot, where the current from VDD (the always-on timer, the header and both oscillators held off, not split by the bench) is the larger part, as the timer-mode plan expected of the always-on macro's leakage.
 
 signoff's own table labels the rows of lobtdc.toml "met on the schematic", although each run folder's cells.spice holds the extracted netlist of the drawn front end. That label is listed in signoff/pending as a tool row.
 
