@@ -149,7 +149,7 @@ set overrides {}
 dict for {name value} $modelParameters { lappend overrides -Plogic_tb.$name=$value }
 set modelBench [file join $work logic_tb.vvp]
 if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s logic_tb {*}$overrides -o $modelBench \
-        {*}$sources model/lobtdc_frontend_model.sv bench/logic_tb.sv 2>@1} message]} {
+        {*}$sources model/lobtdc_frontend_model.sv bench/lobtdc_oscillator_stub.sv bench/logic_tb.sv 2>@1} message]} {
     puts stderr "logic: compiling the model bench failed: $message"
     exit 1
 }

@@ -28,8 +28,8 @@ module logic_tb #(
   logic       EN;
   logic       TIMER;
   logic [3:0] INTERVAL = 4'd0;
-  logic       WCLK = 1'b0;
-  logic       RCLK = 1'b0;
+  logic       WCLK;
+  logic       RCLK;
   logic       TRIG;
   logic       PRE_B;
   logic       PD_NTC;
@@ -95,17 +95,8 @@ module logic_tb #(
   always #(CLOCK_NS / 2.0) CLK = ~CLK;
 
   // Run the wake-up and ring oscillators while the timer enables them
-  always begin
-    wait (WAKE_ENABLE === 1'b1);
-    #(WAKE_NS / 2.0) WCLK = 1'b1;
-    #(WAKE_NS / 2.0) WCLK = 1'b0;
-  end
-
-  always begin
-    wait (RING_ENABLE === 1'b1);
-    #(RING_NS / 2.0) RCLK = RING_ENABLE;
-    #(RING_NS / 2.0) RCLK = 1'b0;
-  end
+  lobtdc_oscillator_stub wake (.enable(WAKE_ENABLE), .period_ns(WAKE_NS), .clock(WCLK));
+  lobtdc_oscillator_stub ring (.enable(RING_ENABLE), .period_ns(RING_NS), .clock(RCLK));
 
   // A reading runs with EN high in host mode and with TIMER high in timer
   // mode, where the ring oscillator clocks it

@@ -27,7 +27,7 @@ proc compile_bench {work} {
     file mkdir $work
     set sources [rtl_sources logic]
     set bench [file join $work bench.vvp]
-    exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_tb.sv 2>@1
+    exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_discharge_stub.sv tests/bench/lobtdc_tb.sv 2>@1
     return $bench
 }
 

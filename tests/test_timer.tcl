@@ -10,7 +10,7 @@ set work [file join build tests timer]
 file mkdir $work
 set sources [all_rtl_sources]
 set bench [file join $work timer.vvp]
-exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_timer_tb.sv 2>@1
+exec iverilog -g2012 -Wall -Wno-timescale -o $bench {*}$sources tests/bench/lobtdc_discharge_stub.sv bench/lobtdc_oscillator_stub.sv tests/bench/lobtdc_timer_tb.sv 2>@1
 
 # Run one scenario and read its figures; a run that ends without done fails
 proc scenario {bench name args} {

@@ -10,7 +10,7 @@ module lobtdc_tb;
 
   logic       CLK = 1'b0;
   logic       EN;
-  logic       TRIG = 1'b1;
+  logic       TRIG;
   logic       PRE_B;
   logic       PD_NTC;
   logic       PD_REF;
@@ -39,19 +39,7 @@ module lobtdc_tb;
   always #(CLOCK_NS / 2.0) CLK = ~CLK;
 
   // Model the front end: TRIG is high while SENSE is below the trip level
-  always @(negedge PRE_B) begin
-    disable ref_discharge;
-    disable ntc_discharge;
-    #(SENSE_RISE_NS) TRIG = 1'b0;
-  end
-
-  always @(posedge PD_REF) begin : ref_discharge
-    #(ref_ns) TRIG = 1'b1;
-  end
-
-  always @(posedge PD_NTC) begin : ntc_discharge
-    #(ntc_ns) TRIG = 1'b1;
-  end
+  lobtdc_discharge_stub #(.SENSE_RISE_NS(SENSE_RISE_NS)) frontend (.*);
 
   // Flag unknown outputs on any change
   always @(PRE_B or PD_NTC or PD_REF or CODE or VALID)

@@ -17,9 +17,9 @@ module lobtdc_timer_tb;
   logic [3:0] INTERVAL = 4'd0;
   logic       EN = 1'bx;
   logic       CLK = 1'b0;
-  logic       WCLK = 1'b0;
-  logic       RCLK = 1'b0;
-  logic       TRIG = 1'b1;
+  logic       WCLK;
+  logic       RCLK;
+  logic       TRIG;
   logic       PRE_B_C;
   logic       PD_NTC_C;
   logic       PD_REF_C;
@@ -52,32 +52,11 @@ module lobtdc_timer_tb;
   // Run the clocks: CLK always, the oscillators while enabled
   always #(CLOCK_NS / 2.0) CLK = ~CLK;
 
-  always begin
-    wait (WAKE_ENABLE === 1'b1);
-    #(wake_ns / 2.0) WCLK = 1'b1;
-    #(wake_ns / 2.0) WCLK = 1'b0;
-  end
-
-  always begin
-    wait (RING_ENABLE === 1'b1);
-    #(ring_ns / 2.0) RCLK = RING_ENABLE;
-    #(ring_ns / 2.0) RCLK = 1'b0;
-  end
+  lobtdc_oscillator_stub wake (.enable(WAKE_ENABLE), .period_ns(wake_ns), .clock(WCLK));
+  lobtdc_oscillator_stub ring (.enable(RING_ENABLE), .period_ns(ring_ns), .clock(RCLK));
 
   // Model the front end from the always-on drivers
-  always @(negedge PRE_B) begin
-    disable ref_discharge;
-    disable ntc_discharge;
-    #(SENSE_RISE_NS) TRIG = 1'b0;
-  end
-
-  always @(posedge PD_REF) begin : ref_discharge
-    #(ref_ns) TRIG = 1'b1;
-  end
-
-  always @(posedge PD_NTC) begin : ntc_discharge
-    #(ntc_ns) TRIG = 1'b1;
-  end
+  lobtdc_discharge_stub #(.SENSE_RISE_NS(SENSE_RISE_NS)) frontend (.*);
 
   // Count wake-up periods
   int wake_edges = 0;
