@@ -36,7 +36,7 @@ xbuf_clk clk_i 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_s en_i 50
 xbuf_en en_i 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
-xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
+xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_1
 ctrig_route trig 0 1f ; route from the front end's TRIG pin to the logic's edge buffer, 10 um of metal 2
 
 * logic in Verilator through d_cosim
@@ -50,10 +50,10 @@ alogic [clk_d en_d trig_d timer_d interval3_d interval2_d interval1_d interval0_
 abridge_out [pre_b_d pd_ntc_d pd_ref_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d]
 + [pre_l pd_ntc_l pd_ref_l code0 code1 code2 code3 code4 code5 code6 code7 valid] to_analog
 
-* output buffers of the logic drive the switches
-xbuf_pre pre_l 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
-xbuf_pd_ntc pd_ntc_l 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_4
-xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
+* the timer's always-on buffers drive the switches
+xbuf_pre pre_l 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_4
+xbuf_pd_ntc pd_ntc_l 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_16
+xbuf_pd_ref pd_ref_l 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_16
 
 .save v(sense) v(valid) v(vdda) i(vdda_src) v(en) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 

@@ -43,12 +43,11 @@ xtimer clk en sleep timer 0 0 0 0 wclk rclk pre_b_c pd_ntc_c pd_ref_c
 + pre_b pd_ntc pd_ref code0 code1 code2 code3 code4 code5 code6 code7 valid vdd 0 lobtdc_timer
 xwake vdd 0 wake_enable wclk lobtdc_wakeosc
 
-* conversion logic, its TRIG buffer and the ring oscillator behind the switch
+* conversion logic, with its own TRIG buffer, and the ring oscillator behind the switch
 xswitch vdd vdds sleep 0 lobtdc_switch
 xring vdds 0 ring_enable rclk lobtdc_ringosc
-xbuf_trig trig 0 0 vdds vdds trig_o sky130_fd_sc_hd__buf_2
 ctrig_route trig 0 1f ; route from the front end's TRIG pin to the logic's edge buffer, 10 um of metal 2
-xlogic clk_c en_c trig_o pre_b_c pd_ntc_c pd_ref_c code_c0 code_c1 code_c2 code_c3 code_c4 code_c5 code_c6 code_c7
+xlogic clk_c en_c trig pre_b_c pd_ntc_c pd_ref_c code_c0 code_c1 code_c2 code_c3 code_c4 code_c5 code_c6 code_c7
 + valid_c vdds 0 lobtdc_logic
 
 .save i(vdda_src) i(vdd_src) v(sense) v(pd_ref) v(valid)

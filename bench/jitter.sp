@@ -12,13 +12,15 @@ vlogic vdd_logic 0 {vdd}
 vtarget target 0 dc 0 ac 1
 rsource in target {rfast}
 cpin in 0 5p
-xbuf_pre vdd_logic 0 0 vdd_logic vdd_logic pre_off sky130_fd_sc_hd__buf_2
-xbuf_pd 0 0 0 vdd_logic vdd_logic pd_off sky130_fd_sc_hd__buf_4
+xbuf_pre vdd_logic 0 0 vdd_logic vdd_logic pre_off sky130_fd_sc_hd__buf_4
+xbuf_pd 0 0 0 vdd_logic vdd_logic pd_off sky130_fd_sc_hd__buf_16
 xdut vdd_trig 0 in ntc ref pre_off pd_off pd_off out lobtdc_frontend
 cntc ntc 0 5p
 cref ref 0 5p
-xload out 0 0 vdd_logic vdd_logic buf sky130_fd_sc_hd__buf_2
-cnext buf 0 2f
+* TRIG route, the logic's edge buffer and the first synchroniser flop
+croute out 0 1f
+xload out 0 0 vdd_logic vdd_logic buf sky130_fd_sc_hd__buf_1
+xsync 0 buf vdd_logic 0 0 vdd_logic vdd_logic sync_q sky130_fd_sc_hd__dfrtp_1
 
 * untripped state, OUT low
 .ic v(in)={vdd}

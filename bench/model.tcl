@@ -134,7 +134,7 @@ if {[catch {
     lassign [trigger_split $vlRatio $delayNs [expr {$slopeRef * 1e6}] [expr {$slopeFast * 1e6}] $vdd] k triggerNs
 } message]} { fail "trigger deck: $message" }
 
-# Pull-down deck: reference switch on-resistance and its driver's delay
+# Pull-down deck: reference switch on-resistance, and the thermistor switch's drive from the clock edge
 lassign [run_deck pulldown "lobtdc model bench: pull-down deck at $corner" [deck_body [file join $root bench pulldown.sp]] \
     {ron_ref_ohm driver_delay_ns}] ron driverNs
 
@@ -175,7 +175,7 @@ lassign [run_deck ratio "lobtdc model bench: ratio deck at $corner, thermistor a
     {t_ref_us t_ntc_us ratio_error_signed_pct precharge_ratio}] referenceUs thermistorUs transistorRatioError prechargeRatio
 
 # Model times and ratio error against the transistors'
-# The driver delay is in the transistor times, which start at the driver's input.
+# The drive delay is in the transistor times, which start at the sequencer flop's clock edge.
 set delayNs [expr {$triggerNs + $driverNs}]
 if {[catch {deck_param [read_text [file join $root bench ratio.sp]] rref} referenceOhm]} { fail "bench/ratio.sp: $referenceOhm" }
 set thermistorOhm [thermistor_ohm $thermistorC]

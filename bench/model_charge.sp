@@ -30,15 +30,15 @@ cntc ntc 0 5p
 cref ref 0 5p
 
 * every switch held off by its kit driver
-xbuf_pd_ref 0 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_4
-xbuf_pre vdd 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
-xbuf_pd_ntc 0 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_4
-xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
+xbuf_pd_ref 0 0 0 vdd vdd pd_ref sky130_fd_sc_hd__buf_16
+xbuf_pre vdd 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_4
+xbuf_pd_ntc 0 0 0 vdd vdd pd_ntc sky130_fd_sc_hd__buf_16
+xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_1
 
 * a bare front end with its pins at VSS, and the MIM units of its array alone, which the bench supplies from the netlist
 xbare vdda 0 bare 0 0 pre_bare 0 0 trig_bare lobtdc_frontend
-xbuf_pre_bare vdd 0 0 vdd vdd pre_bare sky130_fd_sc_hd__buf_2
-xbuf_trig_bare trig_bare 0 0 vdd vdd trig_bare_o sky130_fd_sc_hd__buf_2
+xbuf_pre_bare vdd 0 0 vdd vdd pre_bare sky130_fd_sc_hd__buf_4
+xbuf_trig_bare trig_bare 0 0 vdd vdd trig_bare_o sky130_fd_sc_hd__buf_1
 xmim mim 0 model_mim_units
 
 * Test stimulus on the pins, not part of the circuit: a known current drawn

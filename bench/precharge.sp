@@ -5,14 +5,14 @@ precharge switch settling, off leakage and SENSE capacitance
 vdd vdd 0 {vdd}
 
 * Hold the pull-downs off, and the precharge switch of the other front ends
-xbuf_pd 0 0 0 vdd vdd pd_off sky130_fd_sc_hd__buf_4
+xbuf_pd 0 0 0 vdd vdd pd_off sky130_fd_sc_hd__buf_16
 xbuf_off vdd 0 0 vdd vdd pre_off sky130_fd_sc_hd__buf_4
 
 * Drive PRE_B low at 10 ns through a kit buffer
 vlogic logic 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 xbuf_pre logic 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_4
 xfe vdd 0 sense ntc ref pre_b pd_off pd_off trig lobtdc_frontend
-xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_2
+xbuf_trig trig 0 0 vdd vdd trig_o sky130_fd_sc_hd__buf_1
 csense_pin sense 0 5p ; outside the IP
 
 * Hang both idle pins on SENSE, thermistor at 64 C

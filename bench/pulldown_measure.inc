@@ -18,10 +18,10 @@ let ileak_0p9_na = (ntc_0p9 + ref_0p9 + abs(ntc_0p9 - ref_0p9)) / 2
 let ileak_1p95_na = (ntc_1p95 + ref_1p95 + abs(ntc_1p95 - ref_1p95)) / 2
 print ileak_0p5_na ileak_0p9_na ileak_1p95_na
 
-* Time the reference switch's driver from its input to the switch gate
+* Time the thermistor switch's drive from the flop's clock pin to the switch gate
 let half = vsupply / 2
-meas tran tdriver_in when v(pd_ref_i)=$&half rise=1
-meas tran tdriver_gate when v(pd_ref_gate)=$&half rise=1
+meas tran tdriver_in when v(clk_step)=$&half rise=1
+meas tran tdriver_gate when v(pd_ntc_gate)=$&half rise=1
 let driver_delay_ns = (tdriver_gate - tdriver_in) * 1e9
 print driver_delay_ns
 .endc

@@ -2,11 +2,17 @@
 
 .control
 let half = vsupply / 2
-meas tran tref_on when v(pd_ref_i)=$&half rise=1
-meas tran tref_cross when v(trig_o)=$&half rise=1
-meas tran tntc_on when v(pd_ntc_i)=$&half rise=1
+
+* Time each discharge from the clock edge that turns its switch on, at the
+* sequencer flop's clock pin, to TRIG at the synchroniser's input, as the count does
+let ref_window = tref_edge - cycle / 2
+let ntc_window = tntc_start - cycle / 2
+let off_window = trefend_edge - cycle / 2
+meas tran tref_on when v(clk)=$&half rise=1 td=$&ref_window
+meas tran tref_cross when v(trig_o)=$&half rise=1 td=$&tref_on
+meas tran tref_off when v(clk)=$&half rise=1 td=$&off_window
+meas tran tntc_on when v(clk)=$&half rise=1 td=$&ntc_window
 meas tran tntc_cross when v(trig_o)=$&half rise=1 td=$&tntc_on
-meas tran tref_off when v(pd_ref_i)=$&half fall=1 td=$&tref_on
 let t_ref = tref_cross - tref_on
 let t_ntc = tntc_cross - tntc_on
 let ratio_t = t_ntc / t_ref

@@ -14,22 +14,27 @@ vlogic vdd_logic 0 {vdd}
 * Hold every switch off through kit buffers
 * Each trigger then sees its own SENSE node, with the array, the switch
 * drains and the wiring of the drawn front end on it.
-xbuf_pre vdd_logic 0 0 vdd_logic vdd_logic pre_off sky130_fd_sc_hd__buf_2
-xbuf_pd 0 0 0 vdd_logic vdd_logic pd_off sky130_fd_sc_hd__buf_4
+xbuf_pre vdd_logic 0 0 vdd_logic vdd_logic pre_off sky130_fd_sc_hd__buf_4
+xbuf_pd 0 0 0 vdd_logic vdd_logic pd_off sky130_fd_sc_hd__buf_16
+
+* Each TRIG carries the route, the logic's edge buffer and the first
+* synchroniser flop, whose clock is held low, so that D sees the open master latch.
 
 * reference slope, SENSE through 100 kOhm
 xdut_ref vdd_ref 0 in_ref ntc_ref ref_ref pre_off pd_off pd_off out_ref lobtdc_frontend
 rdis_ref in_ref 0 {rref}
 cpin_ref in_ref 0 5p
-xload_ref out_ref 0 0 vdd_logic vdd_logic buf_ref sky130_fd_sc_hd__buf_2
-cnext_ref buf_ref 0 2f
+croute_ref out_ref 0 1f
+xload_ref out_ref 0 0 vdd_logic vdd_logic buf_ref sky130_fd_sc_hd__buf_1
+xsync_ref 0 buf_ref vdd_logic 0 0 vdd_logic vdd_logic q_ref sky130_fd_sc_hd__dfrtp_1
 
 * thermistor at 64 C, SENSE through 19.2 kOhm
 xdut_fast vdd_fast 0 in_fast ntc_fast ref_fast pre_off pd_off pd_off out_fast lobtdc_frontend
 rdis_fast in_fast 0 {rfast}
 cpin_fast in_fast 0 5p
-xload_fast out_fast 0 0 vdd_logic vdd_logic buf_fast sky130_fd_sc_hd__buf_2
-cnext_fast buf_fast 0 2f
+croute_fast out_fast 0 1f
+xload_fast out_fast 0 0 vdd_logic vdd_logic buf_fast sky130_fd_sc_hd__buf_1
+xsync_fast 0 buf_fast vdd_logic 0 0 vdd_logic vdd_logic q_fast sky130_fd_sc_hd__dfrtp_1
 
 * 64 C slope into the first synchroniser flop
 * The flop clock is held low, so D sees the open master latch.
@@ -42,7 +47,9 @@ xload_high 0 out_high 0 0 vdd_logic vdd_logic q_high sky130_fd_sc_hd__dfxtp_1
 xdut_rise vdd_rise 0 in_rise ntc_rise ref_rise pre_off pd_off pd_off out_rise lobtdc_frontend
 rchg_rise vdd_rise in_rise {rfast}
 cpin_rise in_rise 0 5p
-xload_rise out_rise 0 0 vdd_logic vdd_logic buf_rise sky130_fd_sc_hd__buf_2
+croute_rise out_rise 0 1f
+xload_rise out_rise 0 0 vdd_logic vdd_logic buf_rise sky130_fd_sc_hd__buf_1
+xsync_rise 0 buf_rise vdd_logic 0 0 vdd_logic vdd_logic q_rise sky130_fd_sc_hd__dfrtp_1
 
 * idle pins
 cntc_ref ntc_ref 0 5p

@@ -424,6 +424,14 @@ proc schmitt_drop {x y track_y} {
     via1_box [expr {$x - 0.13}] [expr {$track_y - 0.15}] [expr {$x + 0.13}] [expr {$track_y + 0.15}]
 }
 
+# Channel centre of a placed trigger device in um, which sits below the ring
+# centre because only the top gate contact is drawn
+proc channel_centre {name device} {
+    lassign [instance_box $name] left bottom right top
+    set contact [expr {[string index $device 0] eq "n" ? 0.275 : 0.32}]
+    expr {($bottom + $top - $contact - 0.035) / 2.0}
+}
+
 proc draw_lobtdc_schmitt {} {
     set ring_inset 0.265
     set track 0.4
@@ -445,13 +453,13 @@ proc draw_lobtdc_schmitt {} {
     }
     set cap_top [lindex [instance_box xcfilt1] 3]
 
-    # Set the lower channel tracks: VF nearest the capacitors, then VSS, then the internal nets
+    # Set the lower channel tracks: VF nearest the capacitors, then VSS, then X and Y
     set level(VF) [expr {$cap_top + 0.6 + $track / 2.0}]
     set level(VSS) [expr {$level(VF) + $track_pitch}]
-    foreach net {X Y OUT} {
+    foreach net {X Y} {
         set level($net) [expr {$level(VSS) + $wide_pitch}]
     }
-    foreach net {VF VSS X Y OUT IN GATE_OUT} {
+    foreach net {VF VSS X Y IN} {
         set reach($net) {}
     }
 
@@ -490,48 +498,75 @@ proc draw_lobtdc_schmitt {} {
     lappend reach(VSS) $tie
 
     # Trigger row, left to right: name, gate net, stripe nets
-    # X, Y and OUT share one track level, so keep the order in which their spans do not overlap.
-    # xn1 is split into fingers to stay no taller than xn2.
+    # The two feedback devices sit between the two output drains, and one
+    # short metal 2 bar across the row's middle joins all four, because every
+    # femtofarad on OUT slows the trip at ss and 1.4 V. X and Y share one
+    # track level, NMOS to the left of PMOS. xn1 is split into fingers to stay
+    # no taller than xn2.
     set row {}
     foreach {name gate nets} {
         xn1 IN {VSS Y}
-        xn3 GATE_OUT {VF Y}
         xn2 IN {Y OUT}
-        xp2 IN {OUT X}
-        xp3 GATE_OUT {X VSS}
+        xn3 OUT {Y VF}
+        xp3 OUT {VSS X}
+        xp2 IN {X OUT}
         xp1 IN {X VF}
     } {
         lappend row $name [size $cell $name device] [finger_width $cell $name] \
             [size $cell $name l] [size $cell $name fingers] $gate $nets
     }
-    set row_bottom [expr {$level(OUT) + $track / 2.0 + 0.5}]
+    set row_bottom [expr {$level(X) + $track / 2.0 + 0.5}]
     set x $margin
-    set row_top $row_bottom
-    set well_left {}
-    set gates {}
+    set in_well 0
     foreach {name device width length fingers gate nets} $row {
-        set kind [string index $device 0]
-        if {$kind eq "p" && $well_left eq ""} {
-            set out_link [expr {$x + 0.1}]
+        if {[string index $device 0] eq "p" && !$in_well} {
             set x [expr {$x + 0.6}]
-            set well_left $x
+            set in_well 1
         }
         place_device sky130_fd_pr__$device $name $x $row_bottom \
             w $width l $length nf $fingers guard 1 viagl 100 botc 0
+        set x [expr {[lindex [instance_box $name] 2] + 0.6}]
+    }
+
+    # Set the OUT bar just clear of the feedback devices' guard rings, and lift
+    # each OUT drain until its stripe reaches the bar with 0.25 um to spare
+    set bar_y [expr {[tcl::mathfunc::max {*}[lmap {name device width length fingers gate nets} $row {
+        expr {$gate eq "OUT" ? [lindex [instance_box $name] 3] : [continue]}
+    }]] + 0.35}]
+    foreach {name device width length fingers gate nets} $row {
+        if {"OUT" ni $nets} {
+            continue
+        }
+        set lift [expr {$bar_y - ([channel_centre $name $device] + $width / 2.0 - 0.25)}]
+        if {$lift > 0} {
+            select cell $name
+            move n [expr {round($lift * 200)}]i
+            select clear
+        }
+    }
+
+    set row_top $row_bottom
+    set gates {}
+    set out_drains {}
+    set out_gates {}
+    foreach {name device width length fingers gate nets} $row {
+        set kind [string index $device 0]
         lassign [instance_box $name] left bottom right top
         set row_top [expr {max($row_top, $top)}]
         set contact [expr {$kind eq "n" ? 0.275 : 0.32}]
         set cx [expr {($left + $right) / 2.0}]
         set pitch [expr {$length + 0.29}]
         set half [expr {$width / 2.0}]
+        set cy [channel_centre $name $device]
 
-        # Find the channel centre, which sits below the ring centre because only the top gate contact is drawn
-        set cy [expr {($bottom + $top - $contact - 0.035) / 2.0}]
-
-        # Drop each stripe to its net's track
+        # Drop each stripe to its net's track, and note the OUT drains for the bar
         for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
             set sx [expr {$cx + ($stripe - $fingers / 2.0) * $pitch}]
             set net [lindex $nets [expr {$stripe % 2}]]
+            if {$net eq "OUT"} {
+                lappend out_drains [list $sx [expr {$cy - $half}] [expr {$cy + $half}]]
+                continue
+            }
             schmitt_drop $sx $cy $level($net)
             lappend reach($net) $sx
         }
@@ -542,17 +577,34 @@ proc draw_lobtdc_schmitt {} {
         schmitt_drop $tie $cy $level($rail)
         lappend reach($rail) $tie
 
-        # Note the gate contacts for the upper channel
+        # Note the gate contacts for the upper channel, or for the bar
         for {set finger 0} {$finger < $fingers} {incr finger} {
             set gx [expr {$cx + ($finger - ($fingers - 1) / 2.0) * $pitch}]
-            lappend gates [list $gx [expr {$cy + $half + $contact}] $gate]
+            set gy [expr {$cy + $half + $contact}]
+            if {$gate eq "OUT"} {
+                lappend out_gates [list $gx $gy]
+            } else {
+                lappend gates [list $gx $gy $gate]
+            }
         }
-        set x [expr {$right + 0.6}]
     }
-    set well_right [expr {$x - 0.6}]
 
-    # Merge the PMOS wells into one
-    rect nwell $well_left $row_bottom $well_right $row_top
+    # Merge the PMOS wells into one by filling the gap between each pair of
+    # neighbours only as high as both reach, so that no well lies under the
+    # OUT bar above the short feedback device
+    set previous {}
+    foreach {name device width length fingers gate nets} $row {
+        if {[string index $device 0] ne "p"} {
+            continue
+        }
+        set box [instance_box $name]
+        if {$previous ne ""} {
+            lassign $previous - low_a right_a high_a
+            lassign $box left_b low_b - high_b
+            rect nwell $right_a [expr {max($low_a, $low_b)}] $left_b [expr {min($high_a, $high_b)}]
+        }
+        set previous $box
+    }
 
     # Place the filter resistor beside the PMOS with its ends on VF below and VDD above
     set resistor_length [size $cell xrfilt l]
@@ -568,24 +620,32 @@ proc draw_lobtdc_schmitt {} {
     schmitt_drop $tie $ry $level(VSS)
     lappend reach(VSS) $tie
 
-    # Set the upper channel tracks, OUT nearer the row and apart from IN
-    set level(GATE_OUT) [expr {$row_top + 0.5 + $track / 2.0}]
-    set level(IN) [expr {$level(GATE_OUT) + $wide_pitch}]
+    # Set the upper channel track
+    set level(IN) [expr {$row_top + 0.5 + $track / 2.0}]
     foreach entry $gates {
         lassign $entry gx gy net
         schmitt_drop $gx $gy $level($net)
         lappend reach($net) $gx
     }
 
-    # Link the OUT drains to the OUT gates between the NMOS and the PMOS
-    lappend reach(OUT) $out_link
-    lappend reach(GATE_OUT) $out_link
-    schmitt_drop $out_link $level(GATE_OUT) $level(OUT)
-    via1_box [expr {$out_link - 0.13}] [expr {$level(GATE_OUT) - 0.15}] \
-        [expr {$out_link + 0.13}] [expr {$level(GATE_OUT) + 0.15}]
+    # Join the OUT drains and the feedback gates with the bar
+    set bar_x {}
+    foreach entry $out_drains {
+        lassign $entry sx low high
+        if {$bar_y + 0.2 > $high || $bar_y - 0.2 < $low} {
+            error "schmitt: the OUT bar at $bar_y um misses the drain stripe at $sx um"
+        }
+        via1_box [expr {$sx - 0.13}] [expr {$bar_y - 0.15}] [expr {$sx + 0.13}] [expr {$bar_y + 0.15}]
+        lappend bar_x $sx
+    }
+    foreach entry $out_gates {
+        lassign $entry gx gy
+        schmitt_drop $gx $gy $bar_y
+        lappend bar_x $gx
+    }
 
     # Paint the tracks over their reach
-    foreach net {X Y OUT VF} {
+    foreach net {X Y VF} {
         set xs [lsort -real $reach($net)]
         rect m2 [expr {[lindex $xs 0] - 0.13}] [expr {$level($net) - $track / 2.0}] \
             [expr {[lindex $xs end] + 0.13}] [expr {$level($net) + $track / 2.0}]
@@ -596,14 +656,17 @@ proc draw_lobtdc_schmitt {} {
     set xs [lsort -real $reach(IN)]
     port_label IN 1 m2 0 [expr {$level(IN) - $track / 2.0}] \
         [expr {[lindex $xs end] + 0.13}] [expr {$level(IN) + $track / 2.0}]
-    set xs [lsort -real $reach(GATE_OUT)]
-    port_label OUT 2 m2 [expr {[lindex $xs 0] - 0.13}] [expr {$level(GATE_OUT) - $track / 2.0}] \
-        [expr {[lindex $xs end] + 0.13}] [expr {$level(GATE_OUT) + $track / 2.0}]
+    set xs [lsort -real $bar_x]
+    port_label OUT 2 m2 [expr {[lindex $xs 0] - 0.13}] [expr {$bar_y - 0.15}] \
+        [expr {[lindex $xs end] + 0.13}] [expr {$bar_y + 0.15}]
 
     # Bring VDD up from the resistor past the upper channel
     set supply_top [expr {$level(IN) + 1.2}]
     schmitt_stub $rx [expr {$ry + $end}] $supply_top 0.23
     port_label VDD 3 m1 [expr {$rx - 0.3}] [expr {$supply_top - 0.6}] [expr {$rx + 0.3}] $supply_top
+
+    # Note the row's extent, under which the assembly cuts the VSS bus
+    mark row m1 0 $level(VF) $right $supply_top
 }
 
 
@@ -660,37 +723,41 @@ proc draw_lobtdc_frontend {} {
     set bus 10.0
     set riser 6.0
     set spacing 3.0
-    set rise 4.0
+    set rise 1.0
     set sense_bus 8.0
     set widening 10.0
     set line 0.6
-    lassign [cell_size lobtdc_precharge] precharge_width
+    lassign [cell_size lobtdc_precharge] precharge_width precharge_height
     lassign [cell_size lobtdc_schmitt] trigger_width trigger_height
     lassign [cell_size lobtdc_pulldown] pulldown_width pulldown_height
 
-    # Place the trigger upside down on the VSS bus, so that IN, OUT and VDD face south
+    # Place the trigger upside down on the south edge, so that IN, OUT and VDD
+    # face south and TRIG leaves the row by the shortest way; the VSS bus is
+    # cut under the row
     set precharge_x [expr {$riser + $spacing}]
     set trigger_x [expr {$precharge_x + $precharge_width + $spacing}]
-    set trigger_y [expr {$bus + $rise}]
+    set trigger_y $rise
     place_cell lobtdc_schmitt xtrigger $trigger_x $trigger_y v
     lassign [pin xtrigger IN] - - in_low - in_high
-    set in_y [expr {($in_low + $in_high) / 2.0}]
+    lassign [pin xtrigger row] - - - row_east
 
-    # Place the precharge switch mirrored, its SENSE strap level with IN
+    # Place the precharge switch mirrored on the VSS bus
     lassign [dict get $::pins lobtdc_precharge SENSE] - - sense_low - sense_high
     set precharge_bottom [lindex [dict get $::cell_box lobtdc_precharge] 1]
-    set precharge_y [expr {$in_y - ($sense_low + $sense_high) / 2.0 + $precharge_bottom}]
+    set precharge_y [expr {$bus + $rise}]
     place_cell lobtdc_precharge xprecharge $precharge_x $precharge_y h
     set precharge_east [expr {$precharge_x + $precharge_width}]
+    set bridge_y [expr {$precharge_y - $precharge_bottom + ($sense_low + $sense_high) / 2.0}]
 
     # Join SENSE to IN on metal 2 before any upper metal
     # The trigger's gate then always meets the switch's drain diffusion first,
     # which keeps the array's metal off the gate's antenna ratio.
-    rect m2 [expr {$precharge_east - 0.5}] $in_low [expr {$trigger_x + 0.6}] $in_high
     set riser_west [expr {$precharge_east + 0.6}]
     set riser_east [expr {$trigger_x - 0.6}]
-    rect m2 $riser_west [expr {$in_y - 0.6}] $riser_east [expr {$in_y + 0.6}]
-    via_rect via2 [expr {$riser_west + 0.15}] [expr {$in_y - 0.45}] [expr {$riser_east - 0.15}] [expr {$in_y + 0.45}]
+    rect m2 [expr {$precharge_east - 0.5}] [expr {$bridge_y - 0.6}] $riser_east [expr {$bridge_y + 0.6}]
+    rect m2 $riser_west $in_low $riser_east [expr {$bridge_y + 0.6}]
+    rect m2 $riser_west $in_low [expr {$trigger_x + 0.6}] $in_high
+    via_rect via2 [expr {$riser_west + 0.15}] [expr {$bridge_y - 0.45}] [expr {$riser_east - 0.15}] [expr {$bridge_y + 0.45}]
 
     # Set the SENSE bus above the trigger, and the pull-down pair above it
     set sense_low [expr {$trigger_y + $trigger_height + 2.0}]
@@ -708,13 +775,16 @@ proc draw_lobtdc_frontend {} {
     place_cell lobtdc_cap xcap $cap_x $cap_y none
     lassign [cell_size lobtdc_cap] cap_width cap_height
 
-    # Draw the VSS bus along the south edge, into the array's frame
-    rect m3 0 0 [expr {$cap_x + $cap_width}] $bus
+    # Draw the VSS bus along the south edge, into the array's frame, except under the trigger's row
+    set gap_west [expr {$trigger_x - 0.5}]
+    set gap_east [expr {$row_east + 2.0}]
+    rect m3 0 0 $gap_west $bus
+    rect m3 $gap_east 0 [expr {$cap_x + $cap_width}] $bus
     lassign [pin xcap frame] - frame_west - - frame_top
     rect m3 $frame_west [expr {$bus - 1.0}] [expr {$cap_x + $cap_width}] $frame_top
 
     # Rise SENSE from the bridge to the SENSE bus on metal 3
-    rect m3 $riser_west [expr {$in_y - 0.6}] $riser_east $sense_high
+    rect m3 $riser_west [expr {$bridge_y - 0.6}] $riser_east $sense_high
     via_rect via3 [expr {$riser_west + 0.15}] [expr {$sense_low + 0.3}] [expr {$riser_east - 0.15}] [expr {$sense_high - 0.3}]
 
     # Draw the SENSE bus on metal 5, doubled in metal 4 west of the pull-down lines
@@ -731,22 +801,24 @@ proc draw_lobtdc_frontend {} {
         [expr {$strap_east - 0.4}] [expr {$strap_top - 0.4}]
 
     # Supply the trigger and the switch from VDDA
-    # A metal 3 rail runs under the precharge switch to the trigger's VDD.
-    set rail_low [expr {$bus + 0.8}]
-    set rail_high [expr {$rail_low + 1.6}]
-    set rail_y [expr {($rail_low + $rail_high) / 2.0}]
-    lassign [pin xtrigger VDD] - vdd_x1 vdd_y1 vdd_x2
-    set vdd_x [expr {($vdd_x1 + $vdd_x2) / 2.0}]
-    rect m1 [expr {$vdd_x - 0.3}] [expr {$rail_y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$vdd_y1 + 0.3}]
-    via_stack 1 3 $vdd_x $rail_y
+    # A metal 4 line climbs from the switch past its PRE_B line, crosses the
+    # trigger's filter capacitors and drops onto the trigger's VDD at the
+    # resistor, so that no supply crosses the TRIG line below the trigger.
     lassign [pin xprecharge VDD] - supply_x1 supply_y1 supply_x2 supply_y2
     set column_west [expr {$supply_x1 + 0.1}]
     set column_east [expr {$column_west + 1.4}]
-    rect m3 $column_west $rail_low [expr {$vdd_x + 0.4}] $rail_high
-    rect m3 $column_west $rail_low $column_east $supply_y2
+    rect m3 $column_west $supply_y1 $column_east $supply_y2
     via_rect via2 [expr {$column_west + 0.15}] [expr {$supply_y1 + 0.15}] [expr {$column_east - 0.15}] [expr {$supply_y2 - 0.15}]
     via_rect via3 [expr {$column_west + 0.15}] [expr {$supply_y1 + 0.15}] [expr {$column_east - 0.15}] [expr {$supply_y2 - 0.15}]
     rect m4 0 $supply_y1 $column_east $supply_y2
+    lassign [pin xtrigger VDD] - vdd_x1 vdd_y1 vdd_x2 vdd_y2
+    set vdd_x [expr {($vdd_x1 + $vdd_x2) / 2.0}]
+    set feed_low [expr {$precharge_y + $precharge_height + 1.0}]
+    set feed_high [expr {$feed_low + 1.0}]
+    rect m4 $column_west $supply_y1 $column_east $feed_high
+    rect m4 $column_west $feed_low [expr {$vdd_x + 0.5}] $feed_high
+    rect m4 [expr {$vdd_x - 0.5}] [expr {($vdd_y1 + $vdd_y2) / 2.0}] [expr {$vdd_x + 0.5}] $feed_high
+    via_stack 1 4 $vdd_x [expr {($vdd_y1 + $vdd_y2) / 2.0}]
 
     # Drop the precharge switch's substrate ring to the VSS bus
     lassign [pin xprecharge VSS] - tap_x1 tap_y1 tap_x2 tap_y2
@@ -808,16 +880,14 @@ proc draw_lobtdc_frontend {} {
     via_stack 1 4 $x $y
     rect m4 [expr {$x - $line / 2.0}] 0 [expr {$x + $line / 2.0}] $y
     set south(PRE_B) $x
-    # TRIG is narrow and crosses the VSS bus where it is notched to 3 um,
-    # because every femtofarad on the trigger's output slows its edge at ss_cold.
+    # TRIG is narrow and short, because every femtofarad on the trigger's
+    # output slows its edge at ss_cold
     lassign [pin xtrigger OUT] - x1 y1 x2 y2
     set x [expr {$x1 + 0.4}]
     set y [expr {($y1 + $y2) / 2.0}]
     via_stack 2 4 $x $y
-    set trig_line 0.4
+    set trig_line 0.3
     rect m4 [expr {$x - $trig_line / 2.0}] 0 [expr {$x + $trig_line / 2.0}] $y
-    box [expr {$x - 1.5}]um 3um [expr {$x + 1.5}]um ${bus}um
-    erase m3
     set south(TRIG) $x
 
     # Label ports: pads to the west, logic to the south

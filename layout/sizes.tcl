@@ -13,11 +13,11 @@ set devices {
     lobtdc_schmitt   xcfilt1 nfet_01v8     {w 80 l 5 nf 4}
     lobtdc_schmitt   xcfilt2 nfet_01v8     {w 80 l 5 nf 4}
     lobtdc_schmitt   xcfilt3 nfet_01v8     {w 80 l 5 nf 4}
-    lobtdc_schmitt   xp1     pfet_01v8_lvt {w 1 l 0.35 nf 1}
-    lobtdc_schmitt   xp2     pfet_01v8_lvt {w 2.75 l 0.35 nf 1}
+    lobtdc_schmitt   xp1     pfet_01v8_lvt {w 1.15 l 0.35 nf 1}
+    lobtdc_schmitt   xp2     pfet_01v8_lvt {w 2.76 l 0.35 nf 2}
     lobtdc_schmitt   xp3     pfet_01v8     {w 0.6 l 0.15 nf 1}
     lobtdc_schmitt   xn1     nfet_01v8_lvt {w 16.5 l 0.35 nf 1 fingers 6}
-    lobtdc_schmitt   xn2     nfet_01v8_lvt {w 2.8 l 0.5 nf 1}
+    lobtdc_schmitt   xn2     nfet_01v8_lvt {w 2.8 l 0.5 nf 2}
     lobtdc_schmitt   xn3     nfet_01v8     {w 0.42 l 0.5 nf 1}
 }
 

@@ -16,8 +16,9 @@ module lobtdc_sync (
 
 `ifdef SYNTHESIS
   // Take TRIG through one fixed buffer, which the flow places at the edge
-  // that faces the trigger, so that the front end sees one known load
-  sky130_fd_sc_hd__buf_2 trigger_buffer (
+  // that faces the trigger, so that the front end sees one known load. A
+  // buf_1 switches earlier on the trigger's slow edge than a buf_2 does.
+  sky130_fd_sc_hd__buf_1 trigger_buffer (
     .A(TRIG),
     .X(trigger)
   );

@@ -184,8 +184,8 @@ module lobtdc_timer (
 
   // Drive the front end's switch gates from the always-on domain
   lobtdc_always_on_buffer pre_b_buffer (.A(pre_b_iso), .X(PRE_B));
-  lobtdc_always_on_buffer pd_ntc_buffer (.A(pd_ntc_iso), .X(PD_NTC));
-  lobtdc_always_on_buffer pd_ref_buffer (.A(pd_ref_iso), .X(PD_REF));
+  lobtdc_always_on_buffer #(.PULL_DOWN(1)) pd_ntc_buffer (.A(pd_ntc_iso), .X(PD_NTC));
+  lobtdc_always_on_buffer #(.PULL_DOWN(1)) pd_ref_buffer (.A(pd_ref_iso), .X(PD_REF));
 
   // Clear the shared registers with EN low in host mode, and as TIMER rises
   // until the first wake-up edge

@@ -17,7 +17,7 @@ xring VDDS VSS RING_ENABLE RCLK lobtdc_ringosc
 xwake VDD VSS WAKE_ENABLE WCLK lobtdc_wakeosc
 
 * TRIG into the conversion logic's edge buffer on VDDS
-xtrig_buffer TRIG VSS VSS VDDS VDDS TRIG_BUFFERED sky130_fd_sc_hd__buf_2
+xtrig_buffer TRIG VSS VSS VDDS VDDS TRIG_BUFFERED sky130_fd_sc_hd__buf_1
 ctrig_route TRIG VSS 1f ; route from the front end's TRIG pin to the logic's edge buffer, 10 um of metal 2
 
 * both macros in Verilator through d_cosim
@@ -32,9 +32,9 @@ abridge_out [pre_b_d pd_ntc_d pd_ref_d code0_d code1_d code2_d code3_d code4_d c
 + to_analog
 
 * always-on drivers of the front end's switches, the header and both oscillators
-xpre_buffer PRE_B_L VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_2
-xpd_ntc_buffer PD_NTC_L VSS VSS VDD VDD PD_NTC sky130_fd_sc_hd__buf_4
-xpd_ref_buffer PD_REF_L VSS VSS VDD VDD PD_REF sky130_fd_sc_hd__buf_4
+xpre_buffer PRE_B_L VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_4
+xpd_ntc_buffer PD_NTC_L VSS VSS VDD VDD PD_NTC sky130_fd_sc_hd__buf_16
+xpd_ref_buffer PD_REF_L VSS VSS VDD VDD PD_REF sky130_fd_sc_hd__buf_16
 xsleep_buffer SLEEP_L VSS VSS VDD VDD SLEEP sky130_fd_sc_hd__buf_1
 xwake_buffer WAKE_ENABLE_L VSS VSS VDD VDD WAKE_ENABLE sky130_fd_sc_hd__buf_1
 xring_buffer RING_ENABLE_L VSS VSS VDD VDD RING_ENABLE sky130_fd_sc_hd__buf_1

@@ -17,8 +17,8 @@ ileak_0p5_ref d0p5_ref 0 1n
 ileak_0p9_ntc d0p9_ntc 0 3n
 ileak_0p9_ref d0p9_ref 0 4n
 ileak_1p95_ntc d1p95_ntc 0 6n
-vpd_ref_i pd_ref_i 0 pwl(0 0 10n 0 10.001n 1.8)
-vpd_ref_gate pd_ref_gate 0 0
+vclk_step clk_step 0 pwl(0 0 10n 0 10.001n 1.8)
+vpd_ntc_gate pd_ntc_gate 0 0
 .csparam vsupply=1.8
 .control
 tran 10p 30n 0 20p

@@ -1,13 +1,21 @@
 ratio measurement, thermistor faster than the reference
 * reference 30 us, thermistor 5.7 us against 19.2 kOhm / 100 kOhm: -1.041667 %
-vpd_ref pd_ref_i 0 pwl(0 0 10u 0 10.001u 1.8 50u 1.8 50.001u 0)
+* Sequencer clock edges one cycle ahead of each switching edge stand for the
+* precharge edges, and must not be taken for the switch's own edge.
+vclk clk 0 pwl(0 0 5u 0 5.001u 1.8 5.016u 1.8 5.017u 0
++ 9.96875u 0 9.96975u 1.8 9.98475u 1.8 9.98575u 0 10u 0 10.001u 1.8 10.016u 1.8 10.017u 0
++ 50u 0 50.001u 1.8 50.016u 1.8 50.017u 0
++ 54.96875u 0 54.96975u 1.8 54.98475u 1.8 54.98575u 0 55u 0 55.001u 1.8 55.016u 1.8 55.017u 0)
 vtrig trig_o 0 pwl(0 1.8 1u 1.8 1.001u 0 40u 0 40.001u 1.8 45u 1.8 45.001u 0 60.7u 0 60.701u 1.8)
-vpd_ntc pd_ntc_i 0 pwl(0 0 55u 0 55.001u 1.8)
 .csparam vsupply=1.8
+.csparam tref_edge=10u
+.csparam trefend_edge=50u
+.csparam tntc_start=55u
+.csparam cycle=31.25n
 .csparam rthermistor=19.2k
 .csparam rreference=100k
 .control
-tran 1n 70u 0 10n
+tran 1n 100u 0 10n
 .endc
 .include ../../bench/ratio_measure.inc
 .end
