@@ -1,0 +1,24 @@
+# wake_startup, attempt 2: a 75 fF MIM on the kick's armed node
+
+## What was changed
+
+A 75 fF MIM capacitor from the start-up kick's armed node to ground, so that
+armed stays low while the supply ramps and the kick keeps its strength.
+
+## Figures
+
+After the 10 ms ramp (wake bench, signoff sim, schematic):
+
+- tt: 6.20 ms
+- ss_cold: 8.32 ms
+- ff_hot: 5.80 ms
+
+These are the best figures of the three attempts. With ENABLE on a settled
+supply and after the 10 us ramp the row is met: 0.91 to 2.29 ms.
+
+## Why it is the committed design, and why the row is still missed
+
+The capacitor is kept: it is the design in the project. It moved the start-up
+by 1.5 ms at tt but cannot bring it under 5 ms, because the first regular edge
+still needs 0.94 to 1.0 V of supply, which the 10 ms ramp reaches only 5.0 to
+7.1 ms after its start (attempt 1 gives the analysis).

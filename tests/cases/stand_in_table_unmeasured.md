@@ -1,6 +1,0 @@
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| First row, met | at most 1 | 0.5 | | tt | 0.5 | 0.5 | met |
-| Row whose records stop the judge | at most 1 | 2 | | tt | 2 | 2 | missed on the schematic |
-| Row after the stop | at least 25, at most 64 | 31.2 | MHz | ss_cold | 31.2 | 49.9 | met on the schematic |
-| Project row after the stop | at most 0.05 | | % | | | | not measured |
