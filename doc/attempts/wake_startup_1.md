@@ -14,7 +14,7 @@ period, at 0.7 to 1.0 V, which is below the supply range that the circuit is
 specified and sized for. In every run below, the first regular edge came at
 0.94 to 1.0 V of supply, 5.0 to 7.1 ms into the ramp, and one settled period
 follows it. The row is met with ENABLE rising on a settled supply and after
-the 10 us ramp: 0.91 to 2.29 ms over the three corners.
+the 10 us ramp: 0.91 to 1.85 ms over the three corners with attempt 2.
 
 ## What was built
 
