@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification, the kit's device and Liberty data, and the locked rows. A second review of the plan added the cases S1 to S4. The first cut on transistors was then reviewed with its clean-clone CI run and one conversion at tt, and the revised plan for the layout, the crossings, the model and the flow added D1 to D9. The signed-off design was then reviewed as at a tape-out review, with a clean-clone CI run, the logic bench, ratio runs on the extracted cells and idle runs with CLK held low, which added E1 to E15. The plan for timer mode was reviewed by hand calculation with short ngspice and Liberty look-ups, which added F1 to F9. Each case below was shown by a worked example. No limit was eased.
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification, the kit's device and Liberty data, and the locked rows. A second review of the plan added the cases S1 to S4. The first cut on transistors was then reviewed with its clean-clone CI run and one conversion at tt, and the revised plan for the layout, the crossings, the model and the flow added D1 to D9. The signed-off design was then reviewed as at a tape-out review, with a clean-clone CI run, the logic bench, ratio runs on the extracted cells and idle runs with CLK held low, which added E1 to E15. The plan for timer mode was reviewed by hand calculation with short ngspice and Liberty look-ups, which added F1 to F9. A ratio run with pins lighter than the 5 pF that every bench then used added J1. Each case below was shown by a worked example. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,8 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - minor
      - 1024 Hz, and the start-up row also runs ENABLE rising on a settled supply.
      - ``wake`` bench, wake_startup row at its three cases. It is missed after the 10 ms ramp and listed in signoff/pending.
+   * - J1
+     - With 1 pF pins and counts from the clock edge, ratio read 0.368 % at ss_rc_low_cold, 1.4 V, 64 C.
+     - serious
+     - buf_16 drivers, buf_1 on TRIG, TRIG wiring 7.25 to 3.33 fF, xp1 1.15 um.
+     - ratio_light_pins row, corner ss_nominal_cold.

@@ -80,6 +80,26 @@ Each entry records a design failure met while building lobtdc, its cause and its
 
 **Ratio missed at a crossing on the extracted cells.** With ss transistors, low passives, 1.4 V and -6 C, the ratio at a thermistor of 64 C read 0.314 % against 0.3 % (``ratio`` on the extracted cells, ``make crossings``). Low capacitance makes that discharge the shortest, and the trigger took 13.7 ns to switch there. The drawn cell had added 5.2 fF on OUT, and the floorplan's 60 um route to the logic another 5 fF. The OUT node sets the trigger's regeneration at low supply, so the logic's TRIG input buffer is placed against the trigger's output (10 um of metal 2, 1 fF) and drives the long route itself. The delay at ss_cold fell from 13.8 to 11.7 ns, the ratio at that crossing to 0.268 % and at ss_cold, 1.4 V to 0.244 %. Widening xp2 to 5.5 um would gain about 0.5 ns more, and halving the OUT wiring inside the cell about 1 ns (both from runs of the schematic with the extracted wiring added). The case is kept as the corner ss_rc_low_cold of the drawn-core configuration.
 
+**Ratio missed with pins lighter than 5 pF.** The ratio deck drove each pull-down from a step source into its buf_4, timed each discharge from that buffer's input, and put 5 pF on every pin. Driven as on silicon (the sequencer's kit flop on a clock through a clkbuf_4, the timer's isolation cell and its buf_4, TRIG into the logic's edge buffer and the first synchroniser flop) and timed from the flop's clock edge to TRIG at the synchroniser's input, the point ss_rc_low_cold, 1.4 V, thermistor 64 C read 0.368 % with 1 pF on each pin and 0.316 % with 5 pF, against 0.3 % (``ratio`` with `signoff sim` on lobtdc_core.toml, extracted front end, 1 ns step; 0.365 % with 1 pF at a 0.5 ns step and reltol 1e-5). About 20 ns lies between the clock edge and the synchronised TRIG there: 1.4 ns of flop and isolation cell, 2.8 ns of buf_4 into the 0.7 pF pull-down gate, the trigger on its slow input into 7.25 fF of wiring, and 1.3 to 1.7 ns of buf_2. The delay adds to both discharges and weighs five times more in the 4.7 us thermistor discharge. The old deck left the first 1.4 ns out, and with 5 pF pins the idle NTC pin follows SENSE through the thermistor during the reference discharge while the idle REF pin lags behind 100 kOhm during the short thermistor discharge, so the reference discharge grew more and hid about 0.05 points. The deck now drives the switches from the flops and carries cpin, and lobtdc_core.toml holds the row ratio_light_pins (1 pF) and the corner ss_nominal_cold (ss, 1.4 V, -6 C, nominal passives).
+
+Each lever was first tried on a copy of the extracted netlist at that point with 1 pF pins (0.5 ns step, reltol 1e-4 or 1e-5):
+
+| Change | Ratio error (%) |
+|---|---|
+| as drawn | 0.365 |
+| TRIG wiring scaled by 0.5, 0.25 and 0 | 0.325, 0.304, 0.282 |
+| pull-down drivers buf_8, buf_16 | 0.349 (1 ns step), 0.333 |
+| buf_16, TRIG wiring halved | 0.293 |
+| the same, TRIG into buf_1 in place of buf_2 | 0.284 |
+| the same, TRIG straight into the synchroniser flop | 0.274 |
+| the same with buf_2, xn2 or xp2 halved | 0.309, 0.310 |
+| the same with buf_2, xp3 0.45 um | 0.302 |
+| the same with buf_2, xp1 and xp3 1.15 times | 0.284 |
+| buf_16, TRIG wiring at a quarter, buf_1 | 0.263 |
+| the same with half the OUT junction of xn2 and xp2 | 0.249 |
+
+The drawn fix takes each lever that costs nothing elsewhere. The timer's pull-down drivers are buf_16, which add about 0.4 nA of leakage at ff_hot (kit cells alone, 0.22 and 0.31 nA against 0.05 and 0.07 nA for buf_4). The logic's TRIG buffer is a buf_1, which switches earlier than a buf_2 on the trigger's slow edge although its input is 0.4 fF larger. In the trigger cell the two feedback devices sit between the two output drains, and one metal 2 bar across the row joins the drains and the feedback gates, so the OUT tracks above and below the row and the link between them are gone; xn2 and xp2 are two fingers each round a shared OUT drain, which halves the OUT junction. OUT then carries 2.73 fF of wiring in the cell against 5.2 fF (Magic, lone cell). The assembly puts the trigger on the south edge, cuts the VSS bus under its row, and brings VDDA to the trigger over its filter capacitors, so TRIG runs 4 um of metal 4 to the edge and crosses no supply: 3.33 fF of wiring on TRIG against 7.25 fF. Finally xp1 went from 1 to 1.15 um (0.282 to 0.273 % at the point, 16 ns step cap, and front-end energy at tt from 3.68 to 3.82 nJ; 1.1 um gave 0.279 %). The point then read 0.274 % in `signoff sim` of the whole lobtdc_core.toml ratio bench (16 ns step cap), and 0.275 % with the deck's 8 ns cap in the clean-clone CI run of commit 816ed94. Left out: TRIG straight into the synchroniser flop, because the flop's clock edges would kick charge into the trigger's output while it regenerates; xp1 and xp3 together 1.15 times, whose energy at tt read 3.90 nJ against 4 nJ; xp3 wider (0.286 and 0.293 % at 1.3 and 1.6 times), worse because the trip level falls while the feedback weakens.
+
 **Trip level high at the skewed corner.** VL/VDD reaches 0.469 at fs, 1.4 V, against the block budget of 0.25 to 0.45, and 0.388 at sf (``make crossings``). VL follows the standard-threshold feedback PMOS xp3 against the low-threshold xp1, whose thresholds do not track across the skewed corners. No row is missed there, because a higher VL only shortens both discharges, so it is listed in signoff/pending.
 
 **Capacitance between the plates of each MIM unit.** Magic's extraction puts 79 fF between the plates of one 30 x 30 um unit on top of the kit's device model, 13.8 pF on SENSE for the array (4.6 %). It cancels in the ratio but lengthens both discharges and the precharge energy. It is not wiring: about 13.0 pF of it is Magic's metal 4 over metal 3 rule applied through the capacitor's top plate. It is kept as extracted, as a stated conservative bias of about 4 % on C, because the sign-off extraction is the judge, and the model takes its C from a measurement on the extracted SENSE node.
@@ -129,7 +149,9 @@ Each entry records a design failure met while building lobtdc, its cause and its
 | ss_cold | -6 C | 0.0000 | -0.0052 | 67.8 | 30.5 |
 | ff_hot | -6 C | 0.0000 | -0.0023 | 74.5 | 28.4 |
 
-**Ratio step.** Only the 1 ns step at the default tolerances reproduces the two-run deck. On the drawn front end's schematic at 64 C, a 0.5 ns step reads the thermistor time 0.014 to 0.020 % longer and a 2 ns step moves it by up to 0.033 % (tt, ss_cold and ff_hot). A converged run (0.25 ns with reltol=1e-4 and trtol=1, which agrees with 0.25 ns at the default tolerances within 0.001 %) reads it 0.027 and 0.030 % longer at tt and ff_hot, and the reference time 0.005 and 0.002 % longer. Both decks therefore read the ratio error at 64 C 0.02 to 0.03 percentage points low. A 1 ns step with reltol=1e-4 comes within 0.005 % of the converged run in about the same time, and a 0.25 ns step within 0.001 % in about 3.5 times the time. Either moves the ratio figures, so the deck keeps the two-run deck's numerics for now.
+**Ratio step.** Only the 1 ns step at the default tolerances reproduces the two-run deck. On the drawn front end's schematic at 64 C, a 0.5 ns step reads the thermistor time 0.014 to 0.020 % longer and a 2 ns step moves it by up to 0.033 % (tt, ss_cold and ff_hot). A converged run (0.25 ns with reltol=1e-4 and trtol=1, which agrees with 0.25 ns at the default tolerances within 0.001 %) reads it 0.027 and 0.030 % longer at tt and ff_hot, and the reference time 0.005 and 0.002 % longer. Both decks therefore read the ratio error at 64 C 0.02 to 0.03 percentage points low. A 1 ns step with reltol=1e-4 comes within 0.005 % of the converged run in about the same time, and a 0.25 ns step within 0.001 % in about 3.5 times the time. Either moved the ratio figures, so the deck kept the two-run deck's numerics until the switches were driven from the sequencer's flops (next entry).
+
+**Ratio step for the flop-driven deck.** With the sequencer's flops, the isolation cells, the buf_16 drivers and the synchroniser flop in the deck, it holds about 300 kit transistors against 83, and each time point cost 2.2 ms against 0.35 ms, so a 1 ns step took 170 s at thermistor 64 C and about 8 minutes at -6 C. The 1 ns step at default tolerances also read 0.002 to 0.008 points off a converged run, in either direction, at ss_rc_low_cold, 1.4 V, thermistor 64 C. The deck now lets the truncation error set the step with reltol 1e-5 and trtol 1 under an 8 ns cap. At that point, on a drawing before the trigger moved to the south edge, it read 0.2915 % against 0.2917 % at a 0.25 ns step (reltol 1e-5, trtol 1), 0.2915 % at 0.5 ns (reltol 1e-4) and 0.2998 % at 1 ns with the default tolerances, and at -6 C -0.0546 against -0.0550 % at a 2 ns step (ss_cold, 1.4 V) and -0.0276 against -0.0274 % (ff_hot, 1.95 V); a run takes 35 to 50 s at 64 C and 85 to 135 s at -6 C with eight at once. A 16 ns cap stepped over TRIG's edge in the reference discharge at tt, 1.95 V, 64 C and read 0.126 % against 0.081 % at 2 ns, so the cap stays at 8 ns.
 
 **Circuit fault lost with the drawn assembly.** The planted circuit fault entered the NTC pin's wire load in picofarads in lobtdc_frontend. The drawn assembly has no estimated wire loads, so the patch no longer applied, and the benches now simulate the extracted front end, which a schematic patch does not change. It was also caught only by the ratio rows, the longest benches after conv. The circuit fault is now the precharge switch lengthened to 3 um in the size table and the schematic. The model bench's ratio row catches it at tt (0.072 percentage points) and at ss_cold (about 61) on the schematic, in about 75 s a corner, and at tt on the extracted front end (0.103 against 0.035 without it), where the bench takes about 5.4 minutes a corner, 4 of them in the trigger deck.
 
@@ -235,14 +257,14 @@ Extraction is capacitance only, so the metal between the capacitor and the pins 
 | SENSE strap | metal 4 and metal 5, 15 um wide each and 503 um long, tapped 43 um from its south end | 0.18 Ohm |
 | SENSE bus | metal 5 (107 um) and metal 4 (100 um), 8 um wide, to the SENSE port | 0.23 Ohm |
 | VSS sources | 12 source columns that carry one switch's current, each a via1 column of about 17 cuts and 8.6 um of 0.23 um metal 1 each side of the strap, fed along its length | 0.07 Ohm |
-| VSS strap | metal 2 and metal 3, 5.75 um wide each and 16 um long, pinned at both ends | 0.01 Ohm |
-| VSS return | metal 3 risers of 6 um at both ends of the pair, and the 10 um VSS bus to the array's frame, in parallel | 0.47 Ohm |
+| VSS strap | metal 2 and metal 3, 5.75 um wide each and 16 um long, fed from its east end, because the bus is cut under the trigger and the west riser reaches the array only through the strap | 0.03 Ohm |
+| VSS return | the 25 um metal 3 plate east of the pair, the 6 um east riser down to the VSS bus and the 10 um bus to the array's frame | about 0.55 Ohm |
 | array frame | metal 3 fill between the bottom plates | about 0.1 Ohm |
-| common to both discharges | | 1.18 Ohm |
+| common to both discharges | | about 1.28 Ohm |
 | pin strap (NTC or REF) | metal 4, 5 um wide and 15 um long, to the port | 0.14 Ohm |
 | pin landing | via3 array of about 380 cuts, 8 um by the drain strap's 7.7 um | 0.01 Ohm |
 | drain strap | metal 2 and metal 3, 8 um wide each and 16 um long, fed from one end | 0.02 Ohm |
 | drain columns | 6 drain columns, each a via1 column of about 24 cuts, and 14.9 um of 0.23 um metal 1 below the strap, fed along its length | 0.22 Ohm |
 | each branch | | 0.39 Ohm |
 
-Each discharge then runs through about 1.6 Ohm of metal besides its switch, and the ratio reads high by 1.6 Ohm x (1/R_ntc - 1/R_ref). That is +0.007 % at a thermistor of 64 C (19.2 kOhm), -0.0003 % at 20 C and -0.0013 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and pinned at both ends and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). With the pull-down drawn in 46 fingers of 6 um, the sum was 2.0 Ohm: its straps were then 53 um long and 1.6 um wide, with one via1 a diffusion column, and its columns were short. The ratio row's figures on the extracted front end leave this term out. Its worst point, at ss_rc_low_cold, 1.4 V and a thermistor of 64 C (error positive), read 0.2987 % in a ``signoff sim`` of that corner of signoff/lobtdc_core.toml on the extracted assembly, so the term would bring it to about 0.306 %, over the 0.3 % limit. This is listed in signoff/pending. The same point read 0.288 % in a run of the assembly whose decks had no load on TRIG past the logic's buffer input; the decks now also carry the 1 fF route from the front end's TRIG pin to that buffer, and the front end's own wiring puts 7.3 fF on TRIG (extracted assembly), so the trigger's output load is the first place to win this margin back.
+Each discharge then runs through about 1.67 Ohm of metal besides its switch, and the ratio reads high by 1.67 Ohm x (1/R_ntc - 1/R_ref). That is +0.007 % at a thermistor of 64 C (19.2 kOhm), -0.0004 % at 20 C and -0.0014 % at -6 C (523 kOhm), against about 0.02 to 0.04 % at 64 C before the VSS strap was doubled in metal 3 and the SENSE strap was widened from 5 um of metal 4 (4.7 Ohm end to end). With the pull-down drawn in 46 fingers of 6 um, the sum was 2.0 Ohm: its straps were then 53 um long and 1.6 um wide, with one via1 a diffusion column, and its columns were short. The cut in the VSS bus under the trigger, which keeps TRIG short, took the west riser out of the return path and added about 0.1 Ohm, or 0.0004 %. The ratio rows' figures on the extracted front end leave this term out. Their worst point, at ss_rc_low_cold, 1.4 V and a thermistor of 64 C with 1 pF pins (ratio_light_pins, error positive), read 0.275 % in the clean-clone CI run of commit 816ed94 (signoff/lobtdc_core.toml, extracted front end), so the term brings it to about 0.282 %, within the 0.3 % limit.
